@@ -2,7 +2,7 @@
 BLOCKS := spice/mirror.spice spice/rref.spice spice/csw.spice spice/amp.spice spice/vco.spice spice/core.spice
 PYTHON ?= python3
 
-.PHONY: all netlist lock test signoff clean
+.PHONY: all netlist lock test test-signoff signoff clean
 all: netlist seq
 
 netlist: build/spice/core.spice
@@ -20,6 +20,12 @@ test:
 
 signoff: all
 	signoff run signoff/eldtick.toml
+
+# what CI runs: unit tests, then every bench at every corner
+test-signoff: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/eldtick.toml
+	@echo "signoff/pending:"; cat signoff/pending
 
 clean:
 	rm -rf build

@@ -1,0 +1,135 @@
+"""Command-bench runner: builds a deck from a bench template and the netlist signoff gives.
+
+A template in benches/ is a plain ngspice deck without models. We add the corner's
+header, the netlist of the run, the project's levels above it, the kit cells they
+use, and the res_xhigh_po TC restore wherever the template has a line `*@xhigh`.
+"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from eldtick import netlist
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+ERRORS = re.compile(r"^(error|fatal)\b|simulation interrupted|timestep too small|"
+                    r"could not find a valid modelname|no such vector|singular matrix", re.I)
+
+
+class Run:
+    """One corner of one command bench, from the SIGNOFF_* environment."""
+
+    def __init__(self, name):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                   "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not os.environ.get(key)]
+        if missing:
+            raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset")
+        self.name = name
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.netlist = self.netlist_path.read_text()
+        self.cpu_seconds = 0.0
+        self.count = 0
+
+    def deck(self, template, params=None, restore=True):
+        """Deck text from a template path, with .param overrides and the TC restore."""
+        text = netlist.inline_includes(Path(netlist.ROOT, template).read_text())
+        lines = text.splitlines()
+        title, body = lines[0], lines[1:]
+
+        own = "\n".join(body)
+        everything = self.netlist + own
+        cells = netlist.cells_used(everything) - netlist.defined_cells(everything)
+        kit = netlist.kit_cells(cells) if cells else ""
+
+        top = [line for line in netlist.logical_lines(_outside_subckts(own))
+               if line.lower().startswith("x")]
+        probe, restore_lines = [], []
+        if restore:
+            probe, restore_lines, _ = netlist.xhigh_restore(self.netlist + own, top)
+
+        out = [title, f".include {self.header}", f".include {self.netlist_path}"]
+        if kit:
+            out.append("* kit cells of the levels above the core")
+            out.append(kit)
+        for key, value in (params or {}).items():
+            out.append(f".param {key}={value}")
+        for line in body:
+            if line.strip().lower() == ".control":
+                out.extend(probe)
+                out.append(line)
+            elif line.strip() == "*@xhigh":
+                if not restore:
+                    raise ValueError(f"{template}: *@xhigh with the restore off")
+                out.extend(restore_lines)
+            else:
+                out.append(line)
+        if restore and not any(line.strip() == "*@xhigh" for line in body):
+            raise ValueError(f"{template}: no *@xhigh line, so R_REF would run without its TC")
+        return "\n".join(out) + "\n"
+
+    def simulate(self, deck_text, label):
+        """Run ngspice on one deck in the bench folder; return the figures it echoed."""
+        self.count += 1
+        stem = f"{self.name}_{label}"
+        path = self.folder / f"{stem}.sp"
+        path.write_text(deck_text)
+        begin = os.times()
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
+                                capture_output=True, text=True)
+        end = os.times()
+        self.cpu_seconds += (end.children_user - begin.children_user
+                             + end.children_system - begin.children_system)
+        log = result.stdout + result.stderr
+        (self.folder / f"{stem}.log").write_text(log)
+        bad = [line for line in log.splitlines() if ERRORS.search(line.strip())]
+        if result.returncode != 0 or bad:
+            detail = bad[0] if bad else f"exit {result.returncode}"
+            raise RuntimeError(f"ngspice failed on {path.name}: {detail}")
+        values = {}
+        for line in log.splitlines():
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    value = float(match.group(2))
+                except ValueError:
+                    continue
+                if not math.isfinite(value):
+                    raise RuntimeError(f"{path.name}: {match.group(1)} is {match.group(2)}")
+                values[match.group(1)] = value
+        return values
+
+    def data(self, name):
+        return self.folder / name
+
+
+def _outside_subckts(text):
+    out, inside = [], False
+    for line in text.splitlines():
+        word = line.strip().split()[0].lower() if line.strip() else ""
+        if word == ".subckt":
+            inside = True
+        elif word == ".ends":
+            inside = False
+        elif not inside:
+            out.append(line)
+    return "\n".join(out)
+
+
+def need(values, *names):
+    """The named figures of a run, or an error naming the first one missing."""
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RuntimeError(f"ngspice printed no {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def show(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}")
