@@ -38,11 +38,20 @@ class Run:
         self.cpu_seconds = 0.0
         self.count = 0
 
-    def deck(self, template, params=None, restore=True):
-        """Deck text from a template path, with .param overrides and the TC restore."""
+    def deck(self, template, params=None, restore=True, control=None, extra=None):
+        """Deck text from a template path, with .param overrides and the TC restore.
+
+        `control` lines, where given, form the .control section (the template has
+        none), and the restore goes at its start. `extra` lines join the circuit.
+        """
         text = netlist.inline_includes(Path(netlist.ROOT, template).read_text())
         lines = text.splitlines()
         title, body = lines[0], lines[1:]
+        if control is not None:
+            if any(line.strip().lower() == ".control" for line in body):
+                raise ValueError(f"{template} has its own .control section")
+            body = [line for line in body if line.strip().lower() != ".end"]
+            body += list(extra or []) + [".control", "*@xhigh" if restore else "*", *control, ".endc", ".end"]
 
         own = "\n".join(body)
         everything = self.netlist + own
@@ -81,17 +90,18 @@ class Run:
         stem = f"{self.name}_{label}"
         path = self.folder / f"{stem}.sp"
         path.write_text(deck_text)
-        begin = os.times()
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
-                                capture_output=True, text=True)
-        end = os.times()
-        self.cpu_seconds += (end.children_user - begin.children_user
-                             + end.children_system - begin.children_system)
-        log = result.stdout + result.stderr
-        (self.folder / f"{stem}.log").write_text(log)
+        log_path = self.folder / f"{stem}.log"
+        with open(log_path, "w") as log_file:
+            child = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder,
+                                     stdout=log_file, stderr=subprocess.STDOUT,
+                                     stdin=subprocess.DEVNULL)
+            _, status, usage = os.wait4(child.pid, 0)
+            child.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_seconds += usage.ru_utime + usage.ru_stime
+        log = log_path.read_text(errors="replace")
         bad = [line for line in log.splitlines() if ERRORS.search(line.strip())]
-        if result.returncode != 0 or bad:
-            detail = bad[0] if bad else f"exit {result.returncode}"
+        if child.returncode != 0 or bad:
+            detail = bad[0] if bad else f"exit {child.returncode}"
             raise RuntimeError(f"ngspice failed on {path.name}: {detail}")
         values = {}
         for line in log.splitlines():

@@ -1,17 +1,32 @@
 """Eldtick command benches. Usage: python3 -m eldtick.benches BENCH (run by signoff)."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from eldtick import netlist
 from eldtick.bench import Run, need, show
-from eldtick.measure import box_tc_ppm
+from eldtick.measure import box_tc_ppm, cycle_frequencies, lock_time, read_wrdata, rising_edges
 
 V_TOP = 0.4
+IR_A = 100e-9
 TARGET_TAU = 5e-6          # R_REF*C_SW for 100 kHz
 CODES = 64
 TC_TEMPS = [-20.0, 27.0, 85.0]
+TARGET_HZ = 100e3
+DEFAULT_CODE = 38
+
+# whole-loop runs
+T_STEP = 50e-9
+T_RAMP = 10e-6
+T_POR = 300e-6             # pin table minimum, used where the start-up is judged
+T_POR_PRESET = 100e-6      # benches that start from presets
+T_SETTLE = 500e-6          # release to lock, with presets
+WINDOW = 10                # cycles averaged for a locked frequency
+PARALLEL = 3
+SWEEP_TEMPS = [-20.0, 0.0, 27.0, 55.0, 85.0]
+VECTORS = ["v(clk)", "v(xdut.xcore.vctl)", "v(xdut.xcore.vh)", "i(vip)"]
 
 
 def csw_cap_line(text):
@@ -39,12 +54,17 @@ def capacitance(run, line):
     return need(run.simulate(deck, "cap"), "c_sw")[0]
 
 
-def rref():
-    run = Run("rref")
+def ladder(run):
+    """R_REF of every code at this corner, and over temperature at the default code."""
     values = run.simulate(run.deck("benches/rref.sp"), "dc")
     amps = np.array(need(values, *[f"itop_code{c}" for c in range(CODES)]))
-    ohms = -V_TOP / amps
     over_temp = -V_TOP / np.array(need(values, "itop_cold", "itop_room", "itop_hot"))
+    return -V_TOP / amps, over_temp
+
+
+def rref():
+    run = Run("rref")
+    ohms, over_temp = ladder(run)
 
     for code in (0, 1, 38, 62, 63):
         show(f"r_code{code}_mohm", ohms[code] / 1e6)
@@ -65,7 +85,227 @@ def rref():
     show("cpu_s", run.cpu_seconds, 3)
 
 
-BENCHES = {"rref": rref}
+
+
+class Loop:
+    """Locked runs of the whole oscillator, one ngspice run each."""
+
+    def __init__(self, run, ohms=None):
+        self.run = run
+        self.ohms = ohms
+
+    def simulate(self, label, t_stop, code=DEFAULT_CODE, temp=None, preset=True, vdd=None,
+                 t_por=None, **params):
+        params = {"code": code, "code_after": params.pop("code_after", code), **params}
+        if vdd is not None:
+            params["vdd"] = vdd
+        extra = []
+        if preset:
+            if self.ohms is None:
+                raise ValueError("a preset needs the ladder")
+            # V_H starts at V_REF of the code; VCTL comes from the reset precharge.
+            extra.append(f".ic v(xdut.xcore.vh)={IR_A * self.ohms[code]:.4f}")
+            params.setdefault("t_por", T_POR_PRESET if t_por is None else t_por)
+        else:
+            params.setdefault("t_por", T_POR if t_por is None else t_por)
+        control = ["set num_threads=1"]
+        if temp is not None:
+            control.append(f"option temp = {temp:g}")
+        control += [f"save {' '.join(VECTORS)}",
+                    f"tran {T_STEP:g} {t_stop:g}",
+                    f"wrdata {label}.data {' '.join(VECTORS)}"]
+        deck = self.run.deck("benches/loop.sp", params, control=control, extra=extra)
+        self.run.simulate(deck, label)
+        time, values = read_wrdata(self.run.data(f"{label}.data"))
+        supply = float(params.get("vdd", self.run.vdd))
+        return Trace(time, values[1], values[3], values[5], -values[7], supply, params["t_por"])
+
+    def many(self, jobs):
+        """Run (label, t_stop, kwargs) jobs side by side."""
+        with ThreadPoolExecutor(PARALLEL) as pool:
+            futures = [pool.submit(self.simulate, label, t_stop, **kwargs) for label, t_stop, kwargs in jobs]
+            return [future.result() for future in futures]
+
+    def locked(self, label, **kwargs):
+        return self.simulate(label, T_POR_PRESET + T_RAMP + T_SETTLE + (WINDOW + 2) / TARGET_HZ * 1.7, **kwargs)
+
+
+class Trace:
+    def __init__(self, time, clk, vctl, vh, current, vdd, t_por):
+        self.time, self.clk, self.vctl, self.vh, self.current = time, clk, vctl, vh, current
+        self.vdd = vdd
+        self.release = T_RAMP + t_por
+        self.edges = rising_edges(time, clk, vdd / 2)
+        self.freqs = cycle_frequencies(time, clk, vdd / 2)
+
+    def frequency(self, cycles=WINDOW, end=None):
+        """Mean frequency of the last whole cycles before `end`."""
+        edges = self.edges if end is None else self.edges[self.edges <= end]
+        if len(edges) < cycles + 1:
+            raise RuntimeError(f"{len(edges) - 1} CLK cycles, need {cycles}")
+        return cycles / (edges[-1] - edges[-1 - cycles])
+
+    def drift_pct(self):
+        now = self.frequency()
+        before = self.frequency(end=self.edges[-1 - WINDOW])
+        return (now - before) / now * 100
+
+    def at(self, trace, when):
+        return float(np.interp(when, self.time, trace))
+
+    def mean_current(self, cycles=WINDOW):
+        start, stop = self.edges[-1 - cycles], self.edges[-1]
+        inside = (self.time >= start) & (self.time <= stop)
+        return np.trapz(self.current[inside], self.time[inside]) / (self.time[inside][-1] - self.time[inside][0])
+
+
+def lock():
+    run = Run("lock")
+    trace = Loop(run).simulate("lock", T_RAMP + T_POR + T_SETTLE + (2 * WINDOW + 2) / TARGET_HZ, preset=False)
+    show("freq_khz", trace.frequency() / 1e3)
+    show("drift_pct", trace.drift_pct())
+    show("vctl_v", trace.vctl[-1])
+    show("vh_v", trace.vh[-1])
+    show("vctl_release_v", trace.at(trace.vctl, trace.release))
+    show("cpu_s", run.cpu_seconds, 3)
+    show("cpu_s_per_ms", run.cpu_seconds / (trace.time[-1] * 1e3), 3)
+
+
+def power():
+    run = Run("power")
+    ohms, _ = ladder(run)
+    trace = Loop(run, ohms).locked("power")
+    current = trace.mean_current()
+    show("uw", current * trace.vdd * 1e6)
+    show("i_na", current * 1e9)
+    show("freq_khz", trace.frequency() / 1e3)
+    show("cpu_s", run.cpu_seconds, 3)
+
+
+def iref():
+    run = Run("iref")
+    ohms, _ = ladder(run)
+    loop = Loop(run, ohms)
+    traces = loop.many([(f"iref{na}", T_POR_PRESET + T_RAMP + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
+                         {"iref": f"{na}n"}) for na in (90, 100, 110)])
+    low, mid, high = (trace.frequency() for trace in traces)
+    show("f90_khz", low / 1e3)
+    show("f100_khz", mid / 1e3)
+    show("f110_khz", high / 1e3)
+    show("pull_pct", max(abs(low - mid), abs(high - mid)) / mid * 100)
+    show("cpu_s", run.cpu_seconds, 3)
+
+
+def search(loop, ohms, temp=None):
+    """Trim search: the default code, the code R(code) predicts, and its neighbours."""
+    first = loop.locked("code38", temp=temp).frequency()
+    needed = ohms[DEFAULT_CODE] * first / TARGET_HZ
+    predicted = int(np.argmin(np.abs(ohms - needed)))
+    codes = sorted({min(max(c, 0), CODES - 1) for c in (predicted - 1, predicted, predicted + 1)} - {DEFAULT_CODE})
+    traces = loop.many([(f"code{c}", T_POR_PRESET + T_RAMP + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
+                         {"code": c, "temp": temp}) for c in codes])
+    tried = {DEFAULT_CODE: first}
+    tried.update({c: trace.frequency() for c, trace in zip(codes, traces)})
+    best = min(tried, key=lambda c: abs(tried[c] - TARGET_HZ))
+    return best, tried, predicted
+
+
+def trim():
+    run = Run("trim")
+    ohms, _ = ladder(run)
+    best, tried, predicted = search(Loop(run, ohms), ohms, temp=27.0)
+    for k, code in enumerate(sorted(tried)):
+        show(f"code_tried{k}", code)
+        show(f"f_tried{k}_khz", tried[code] / 1e3)
+    show("f_default_khz", tried[DEFAULT_CODE] / 1e3)
+    show("code_predicted", predicted)
+    show("code", best)
+    show("freq_khz", tried[best] / 1e3)
+    show("error_pct", abs(tried[best] - TARGET_HZ) / TARGET_HZ * 100)
+    show("cpu_s", run.cpu_seconds, 3)
+
+
+def tc():
+    run = Run("tc")
+    ohms, _ = ladder(run)
+    loop = Loop(run, ohms)
+    best, tried, _ = search(loop, ohms, temp=27.0)
+    others = [temp for temp in SWEEP_TEMPS if temp != 27.0]
+    traces = loop.many([(f"temp{k}", T_POR_PRESET + T_RAMP + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
+                         {"code": best, "temp": temp}) for k, temp in enumerate(others)])
+    freqs = dict(zip(others, (trace.frequency() for trace in traces)))
+    freqs[27.0] = tried[best]
+    temps = sorted(freqs)
+    for k, temp in enumerate(temps):
+        show(f"temp{k}_c", temp)
+        show(f"f{k}_khz", freqs[temp] / 1e3)
+    show("code", best)
+    show("box_ppm", box_tc_ppm(temps, [freqs[temp] for temp in temps]))
+    show("cpu_s", run.cpu_seconds, 3)
+
+
+def line():
+    run = Run("line")
+    ohms, _ = ladder(run)
+    loop = Loop(run, ohms)
+    low, high = loop.many([(f"vdd{k}", T_POR_PRESET + T_RAMP + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
+                            {"vdd": v}) for k, v in enumerate((1.62, 1.98))])
+    f_low, f_high = low.frequency(), high.frequency()
+    show("f162_khz", f_low / 1e3)
+    show("f198_khz", f_high / 1e3)
+    show("pct_per_v", abs(f_high - f_low) / ((f_high + f_low) / 2) / 0.36 * 100)
+    show("cpu_s", run.cpu_seconds, 3)
+
+
+def ripple():
+    run = Run("ripple")
+    ohms, _ = ladder(run)
+    t_square = T_RAMP + T_POR_PRESET + T_SETTLE + 22 / TARGET_HZ
+    trace = Loop(run, ohms).simulate("ripple", t_square + 25 / TARGET_HZ, vsq=0.05, t_sq=t_square)
+    start = trace.edges[trace.edges <= t_square][-1]
+    after = trace.edges[trace.edges >= start]
+    if len(after) < 21:
+        raise RuntimeError(f"{len(after) - 1} cycles after the square starts, need 20")
+    before = trace.frequency(cycles=20, end=start)
+    during = 20 / (after[20] - after[0])
+    show("f_before_khz", before / 1e3)
+    show("f_after_khz", during / 1e3)
+    show("shift_pct", abs(during - before) / before * 100)
+    show("cpu_s", run.cpu_seconds, 3)
+
+
+def startup():
+    run = Run("startup")
+    t_stop = 2.2e-3
+    trace = Loop(run).simulate("startup", t_stop, preset=False)
+    final = trace.frequency()
+    when = lock_time(trace.edges[1:], trace.freqs, final, 0.01, hold=WINDOW)
+    show("lock_ms", when * 1e3)
+    show("final_khz", final / 1e3)
+    show("vctl_release_v", trace.at(trace.vctl, trace.release))
+    show("vctl_lock_v", trace.at(trace.vctl, when))
+    show("cpu_s", run.cpu_seconds, 3)
+
+
+def step():
+    run = Run("step")
+    ohms, _ = ladder(run)
+    t_step = T_RAMP + T_POR_PRESET + T_SETTLE
+    after = DEFAULT_CODE + 4
+    trace = Loop(run, ohms).simulate("step", t_step + 40 / TARGET_HZ, code_after=after, t_step=t_step)
+    before = trace.frequency(end=t_step)
+    final = trace.frequency()
+    later = trace.freqs[trace.edges[1:] > t_step]
+    direction = np.sign(final - before)
+    overshoot = max(0.0, float(np.max((later - final) * direction)))
+    show("f_before_khz", before / 1e3)
+    show("f_after_khz", final / 1e3)
+    show("overshoot_pct", overshoot / abs(final - before) * 100)
+    show("cpu_s", run.cpu_seconds, 3)
+
+
+BENCHES = {"rref": rref, "lock": lock, "power": power, "iref": iref, "trim": trim, "tc": tc,
+           "line": line, "ripple": ripple, "startup": startup, "step": step}
 
 
 def main(argv):

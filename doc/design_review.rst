@@ -1,0 +1,171 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, in three rounds before any
+circuit existed and once more on the first cut. Each row below is a case they could
+show, what we changed, and the bench or run that now covers it. Bench names are the
+``[[bench]]`` entries of ``signoff/eldtick.toml``; a row whose run is not built yet is
+listed in ``signoff/pending``.
+
+Plan
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Start-up slews VCTL from VSS through the VCO's dead band, where K_F is near
+       zero, so lock takes 1 to 2.5 ms.
+     - blocks startup
+     - In reset the OTA is cut off C_OUT and VCTL is precharged by a replica of the
+       VCO's control device.
+     - ``startup`` at every corner, no preset, printing VCTL at release and at lock
+   * - 2
+     - A rail-to-rail starved ring pushes 0.55 to 0.9 /V with VDD, which leaves 0.3
+       to 0.7 % in the mean after the 50 mV square.
+     - blocks supply_square
+     - Ring on a local rail referred to VSS; budget 0.15 /V at fixed VCTL.
+     - ``vco`` prints push_per_v at every corner; ``ripple`` at every corner
+   * - 3
+     - The trim analysis left out the poly CD term of res_high_po, which cuts the
+       corner spread of R·C to 1.61:1.
+     - blocks trimmed_frequency as planned
+     - res_high_po at w = 0.35 µm, corners centred in the ladder.
+     - ``rref`` prints R at codes 0, 1, 38, 62, 63 and the spare range; ``trim``
+   * - 4
+     - No six-bit linear ladder keeps 0.8 % local steps over the span the corners
+       need.
+     - conflict in the specification
+     - The step is read as 0.8 % of the mid-code value (superseded by 12).
+     - ``rref`` prints the largest local step; ``trim`` prints the residual
+   * - 5
+     - Sequencer, CLK and switch drivers need about 40 nA, not 20, at 400 kHz.
+     - power_budget margin
+     - Budget rebuilt from the typical Liberty, minimum CLK buffer.
+     - ``power`` prints the total; the split per block is pending
+   * - 6
+     - A 0.7 % σ mirror ratio drifts with temperature and takes a 3σ part past
+       150 ppm/°C, and tc_box runs without mismatch.
+     - risks tc_box in silicon
+     - Mirror sized for σ(IC/IR) ≤ 0.25 %, 3σ drift carried in the TC budget.
+     - model TC sweep over 30 mismatch draws (comes with the model, pending)
+   * - 7
+     - CLK from the counter's upper bit is high in reset and gives a runt pulse at
+       release.
+     - glitches the SoC clock
+     - CLK from q0, low in reset.
+     - Icarus sequencer bench (pending)
+   * - 8
+     - In a mid-run reset the OTA keeps integrating while C_H droops, so VCTL rails
+       and the relock is unbounded.
+     - breaks reset
+     - Every reset cuts the OTA off C_OUT and precharges VCTL.
+     - reset bench at ff_hot (pending)
+   * - 9
+     - An exhaustive trim search locks 64 codes per corner.
+     - CI time
+     - Lock the default code, predict from R(code), confirm with the neighbours.
+     - ``trim`` and ``tc`` print the codes tried and CPU seconds
+   * - 10
+     - res_xhigh_po's TC was restored only in the temperature sweep, so every other
+       bench away from 27 °C ran with R_REF about 2 % off.
+     - every absolute figure at ss_cold and ff_hot
+     - One helper (``eldtick/netlist.py``) finds every xhigh body in the netlist of
+       the run and alters its TC; every command bench uses it.
+     - ``rref`` prints tc_ppm at every corner (about +430 ppm/°C if the restore is missed)
+   * - 11
+     - RST_N rises before the bias is up, so VCTL is still near VSS at release and
+       the dead band adds about 1.2 ms.
+     - blocks startup
+     - The replica takes the IC branch in reset; RST_N stays low 0.3 ms after VDD
+       is in range, counted within the 2 ms.
+     - ``startup`` (0.3 ms reset model) and ``amp`` (precharge settling)
+   * - 12
+     - The ladder R_D·(1 + 0.0079·(38 − c)) is only ±23.7 % and leaves a 3σ part
+       outside 1 % at the slow and fast ends.
+     - blocks trimmed_frequency with mismatch
+     - R_REF = R_M·(1.25 − 0.00794·c), R_M = 1.051·R_D.
+     - ``rref`` prints the spare range; the ±3σ trim check comes with the model
+       (pending)
+
+First cut
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - The amp's FOLD port was used nowhere, so the fold sinks were off.
+     - no amplifier
+     - Fold bias wired to its port.
+     - ``amp`` prints every branch current
+   * - 14
+     - The replica diode sat on a local node, so reset precharged VCTL to −0.1 V.
+     - breaks startup
+     - One node name.
+     - ``amp`` prints the precharge voltage and settling time
+   * - 15
+     - The VCO's rail reference had no diode, so VL followed VDD.
+     - breaks line and supply_square
+     - A real diode stack, VL referred to VSS.
+     - ``vco`` prints VL and push_per_v at every corner
+   * - 16
+     - The loop did not lock: the VCO floor was seven times too fast and the counter
+       miscounted ringing CKV edges.
+     - blocks lock_typical
+     - VCO redesigned open loop first; gear integration; the counter checked on the
+       VCO's own CKV.
+     - ``vco`` (F(VCTL), edge count against the counter) and ``lock``
+   * - 17
+     - The lock post read lock.dat from the project's root and found nothing.
+     - lock_typical can't be judged
+     - Whole-loop benches are command benches that work in their run folder.
+     - ``lock`` through ``signoff run``
+   * - 18
+     - The IREF pin's 0.15 V floor at ss_cold was not shown.
+     - IREF compliance
+     - Mirror resized.
+     - ``mirror`` prints pin_v at every corner
+   * - 19
+     - nfet and pfet at w = 0.42 µm, l = 20 µm abort every ss run.
+     - every ss_cold row
+     - w ≥ 0.5 µm at l = 20 µm.
+     - every bench at ss_cold
+   * - 20
+     - The first cut cost 390 CPU-s for 0.6 ms.
+     - CI time
+     - Measured again at a true lock.
+     - ``lock`` prints cpu_s_per_ms; README notes
+   * - 21
+     - All start-up charge comes from I_REF, so bias and precharge take 0.3 ms at
+       ss_cold, not 0.1 ms.
+     - startup at ss_cold
+     - RST_N low for at least 0.3 ms after VDD is in range.
+     - ``startup`` at every corner, printing VCTL at release
+   * - 22
+     - Slow devices with fast passives need 1.36·R_D against 1.314·R_D at code 0
+       and trim to +3.5 %; with the other crossing the two need 1.78:1.
+     - a crossing misses
+     - Both crossings listed with the plan's figures (−3.3 % at code 63 for fast
+       devices with slow passives, +3.5 % at code 0 for the reverse).
+     - crossing runs before the corners close (pending)
+   * - 23
+     - A reset route from IC to the replica switched at the amp hangs its wire on IC
+       in every charge window, and the replica node drifts after release.
+     - trim spare and tc_box margin
+     - The steering switch sits at the mirror's IC output; the replica keeps a
+       2 nA tap after release.
+     - ``mirror`` (steering), ``csw`` (IC node load), ``amp`` (replica node after
+       release)
