@@ -156,7 +156,7 @@ class Trace:
     def mean_current(self, cycles=WINDOW):
         start, stop = self.edges[-1 - cycles], self.edges[-1]
         inside = (self.time >= start) & (self.time <= stop)
-        return np.trapz(self.current[inside], self.time[inside]) / (self.time[inside][-1] - self.time[inside][0])
+        return np.trapezoid(self.current[inside], self.time[inside]) / (self.time[inside][-1] - self.time[inside][0])
 
 
 def lock():

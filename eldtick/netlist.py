@@ -23,7 +23,7 @@ def logical_lines(text):
         if stripped.startswith("+"):
             if not lines:
                 raise ValueError(f"continuation with nothing before it: {raw!r}")
-            lines[-1] += " " + stripped[1:]
+            lines[-1] += " " + stripped[1:].strip()
         else:
             lines.append(stripped)
     return lines

@@ -1,0 +1,62 @@
+import pytest
+
+from eldtick.netlist import device_paths, inline_includes, logical_lines, subcircuits, xhigh_restore
+
+NETLIST = """
+* two levels, one xhigh at each
+.subckt pair A B VSS
+xr1 A m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=10
+xr2 m B VSS sky130_fd_pr__res_high_po w=0.35
++ l=100
+.ends pair
+.subckt top T VSS
+xp T n VSS pair
+xq n VSS VSS pair
+xr3 T VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5 ; a comment
+.ends top
+"""
+
+
+def test_continuations_and_comments():
+    lines = logical_lines(NETLIST)
+    assert "xr2 m B VSS sky130_fd_pr__res_high_po w=0.35 l=100" in lines
+    assert not any(line.startswith("*") for line in lines)
+    assert all(";" not in line for line in lines)
+
+
+def test_paths_through_two_levels():
+    paths = device_paths(NETLIST, ["xdut a 0 top"], "sky130_fd_pr__res_xhigh_po")
+    assert paths == ["xdut.xp.xr1", "xdut.xq.xr1", "xdut.xr3"]
+
+
+def test_paths_skip_kit_devices_at_the_top():
+    top = ["xdut a 0 top", "xm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1"]
+    assert len(device_paths(NETLIST, top, "sky130_fd_pr__res_xhigh_po")) == 3
+
+
+def test_unknown_subcircuit_fails():
+    with pytest.raises(ValueError):
+        device_paths(NETLIST, ["xdut a 0 nosuchcell"], "sky130_fd_pr__res_xhigh_po")
+
+
+def test_twice_defined_subcircuit_fails():
+    with pytest.raises(ValueError):
+        subcircuits(NETLIST + ".subckt pair A B VSS\n.ends\n")
+
+
+def test_restore_alters_every_body():
+    circuit, control, count = xhigh_restore(NETLIST, ["xdut a 0 top"])
+    assert count == 3
+    assert "alter @b.xdut.xq.xr1.brbody[tc1] = $&xhigh_tc1" in control
+    assert sum("[tc2] = 2.7e-06" in line for line in control) == 3
+    assert any("sw_sky130_fd_pr__res_xhigh_po_rs" in line for line in circuit)
+
+
+def test_restore_with_no_xhigh_fails():
+    with pytest.raises(ValueError):
+        xhigh_restore(NETLIST, ["xm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1"])
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(ValueError):
+        inline_includes(".include nosuchfile.spice\n", base=tmp_path)
