@@ -1,6 +1,6 @@
 Eldtick whole oscillator in its SoC fixture
 .include spice/eldtick.spice
-.option method=gear
+.option method=gear trtol=0.2
 .param code=38 code_after=38 t_step=1 iref=100n t_por=300u vsq=0 t_sq=1
 
 * supply: 10 us ramp, 1 ohm, optional square of vsq from t_sq

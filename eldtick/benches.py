@@ -18,7 +18,7 @@ TARGET_HZ = 100e3
 DEFAULT_CODE = 38
 
 # whole-loop runs
-T_STEP = 50e-9
+T_STEP = 20e-9
 T_RAMP = 10e-6
 T_POR = 300e-6             # pin table minimum, used where the start-up is judged
 T_POR_PRESET = 100e-6      # benches that start from presets
@@ -26,7 +26,7 @@ T_SETTLE = 500e-6          # release to lock, with presets
 WINDOW = 10                # cycles averaged for a locked frequency
 PARALLEL = 3
 SWEEP_TEMPS = [-20.0, 0.0, 27.0, 55.0, 85.0]
-VECTORS = ["v(clk)", "v(xdut.xcore.vctl)", "v(xdut.xcore.vh)", "i(vip)"]
+VECTORS = ["v(clk)", "v(xdut.xcore.vctl)", "v(xdut.xcore.vh)", "i(vip)", "v(xdut.ckv)"]
 
 
 def csw_cap_line(text):
@@ -118,7 +118,9 @@ class Loop:
         self.run.simulate(deck, label)
         time, values = read_wrdata(self.run.data(f"{label}.data"))
         supply = float(params.get("vdd", self.run.vdd))
-        return Trace(time, values[1], values[3], values[5], -values[7], supply, params["t_por"])
+        trace = Trace(time, values[1], values[3], values[5], values[7], supply, params["t_por"])
+        trace.ckv_edges = rising_edges(time, values[9], supply / 2)
+        return trace
 
     def many(self, jobs):
         """Run (label, t_stop, kwargs) jobs side by side."""
@@ -150,6 +152,12 @@ class Trace:
         before = self.frequency(end=self.edges[-1 - WINDOW])
         return (now - before) / now * 100
 
+    def ckv_per_clk(self, cycles=WINDOW):
+        """VCO edges per CLK cycle over the last cycles; the counter makes it exactly 4."""
+        start, stop = self.edges[-1 - cycles], self.edges[-1]
+        inside = (self.ckv_edges > start) & (self.ckv_edges <= stop)
+        return np.count_nonzero(inside) / cycles
+
     def at(self, trace, when):
         return float(np.interp(when, self.time, trace))
 
@@ -167,6 +175,7 @@ def lock():
     show("vctl_v", trace.vctl[-1])
     show("vh_v", trace.vh[-1])
     show("vctl_release_v", trace.at(trace.vctl, trace.release))
+    show("ckv_per_clk", trace.ckv_per_clk())
     show("cpu_s", run.cpu_seconds, 3)
     show("cpu_s_per_ms", run.cpu_seconds / (trace.time[-1] * 1e3), 3)
 

@@ -40,9 +40,11 @@ xop OUT RSTB VCTL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 xpn REPLICA RSTB VCTL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpp REPLICA RST_N VCTL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* VCO control device replica
-* Same size as the control device in vco.spice for now; it moves with that device.
-xmr REPLICA REPLICA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* replica of the VCO's control follower on its floor diode
+* Both are the vco devices scaled to carry the 102 nA of reset at their lock current
+* density, so the precharge lands just below the lock VCTL and tracks PVT.
+xmr REPLICA REPLICA rs VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmd rs rs VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * C_OUT, 10 pF
 xco VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7

@@ -1,59 +1,71 @@
 * Eldtick VCO: current-starved ring on a VSS-referred local rail
 .subckt vco VDD VSS VCTL FLOOR RAIL CKV
-* local rail VL, one PMOS and one NMOS diode above VSS, then an lvt follower
-xrp RAIL rx RAIL RAIL sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrn rx rx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcr RAIL VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xfol VDD RAIL VL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl VL VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* rail reference: two NMOS diodes on the 4 nA RAIL current, 1.18 V at ss_cold
+* against the source's VDD - 0.4 V compliance
+xr1 RAIL RAIL rx VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xr2 rx rx VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* control, VCTL current plus FLOOR into the starve diode
-xmc dc VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpa dc dc VL VL sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb FLOOR dc VL VL sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd FLOOR FLOOR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* local rail VL, 0.47 to 0.73 V over corners
+* wide lvt follower in subthreshold for a small VGS, long enough to keep DIBL off VL
+xfol VDD RAIL VL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl VL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* five-stage ring, pull-down starved
-xp1 a2 a1 VL VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn1 a2 a1 s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs1 s1 FLOOR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 a3 a2 VL VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn2 a3 a2 s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2 s2 FLOOR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp3 a4 a3 VL VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn3 a4 a3 s3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs3 s3 FLOOR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp4 a5 a4 VL VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn4 a5 a4 s4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs4 s4 FLOOR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp5 a1 a5 VL VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn5 a1 a5 s5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs5 s5 FLOOR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* starve bias
+* The control device is a source follower into the floor diode, so the diode's
+* rising voltage degenerates it and K_F stays near 7 /V. Its drain is on VDD to
+* keep the control current off VL.
+xfd FLOOR FLOOR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc VDD VCTL FLOOR VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm pb FLOOR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpd pb pb VL VL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* first buffer on VL, long channel against crowbar current
-xbp1 b1 a1 VL VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbn1 b1 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbp2 b2 b1 VL VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbn2 b2 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* three-stage ring, both sides starved at 3/8 of the floor diode current
+* Inverter devices are long so that at mid-swing they carry less than the
+* starve current even at ff_hot, otherwise the stage has a dead band and the
+* ring stalls at the floor.
+xq1 p1 pb VL VL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp1 a2 a1 p1 VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn1 a2 a1 s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1 s1 FLOOR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xq2 p2 pb VL VL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp2 a3 a2 p2 VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn2 a3 a2 s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2 s2 FLOOR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xq3 p3 pb VL VL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp3 a1 a3 p3 VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn3 a1 a3 s3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs3 s3 FLOOR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* buffers on VL: stacked inverter, then two inverters for the shifter's inputs
+xbp1 bt a1 VL VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbp2 b1 a1 bt VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbn2 b1 a1 bb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbn1 bb a1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip2 b2 b1 VL VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xin2 b2 b1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip3 b3 b2 VL VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xin3 b3 b2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * level shifter to VDD
-xlp1 o1 o2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlp2 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xln1 o1 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xln2 o2 b2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The pull-ups are limited by long PMOS with grounded gates, so the switched
+* nodes carry no large gate and the lvt pull-downs win from VL = 0.47 V.
+* A long cross-coupled PMOS instead puts 80 fF on each node.
+xlr1 h1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlr2 h2 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlp1 o1 o2 h1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlp2 o2 o1 h2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xln1 o1 b2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xln2 o2 b3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* stacked inverter, then the hd buffer
-xkp1 k1 o2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkp2 cki o2 k1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkn2 cki o2 k2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkn1 k2 o2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbuf cki VSS VSS VDD VDD CKV sky130_fd_sc_hd__buf_1
+xbuf o2 VSS VSS VDD VDD CKV sky130_fd_sc_hd__buf_1
 
 * wire load estimates, delete when drawn
-cw1 a1 VSS 3f
-cw2 a2 VSS 3f
-cw3 a3 VSS 3f
-cw4 a4 VSS 3f
-cw5 a5 VSS 3f
-cwo o2 VSS 2f
+cw1 a1 VSS 1f
+cw2 a2 VSS 1f
+cw3 a3 VSS 1f
+cwb1 b1 VSS 1f
+cwb2 b2 VSS 1f
+cwb3 b3 VSS 1f
+cwo1 o1 VSS 1f
+cwo2 o2 VSS 1f
 .ends vco
