@@ -1,15 +1,15 @@
 Eldtick whole oscillator in its SoC fixture
 .include spice/eldtick.spice
 .option method=gear trtol=0.2
-.param code=38 code_after=38 t_step=1 iref=100n t_por=300u vsq=0 t_sq=1
+.param code=38 code_after=38 t_step=1 iref=100n v_start=0 t_release=310u vsq=0 t_sq=1
 
-* supply: 10 us ramp, 1 ohm, optional square of vsq from t_sq
-vsup vs 0 pwl(0 0 10u {vdd})
+* supply: 10 us ramp from v_start, 1 ohm, optional square of vsq from t_sq
+vsup vs 0 pwl(0 {v_start} 10u {vdd})
 vsq vq vs pulse(0 {vsq} {t_sq} 1n 1n 499n 1u)
 rsup vq vdd 1
 
-* power-on reset, released t_por after VDD is in range
-vpor porq 0 pwl(0 0 {10u+t_por} 0 {10u+t_por+10n} {vdd})
+* power-on reset, released at t_release
+vpor porq 0 pwl(0 0 {t_release} 0 {t_release+10n} {vdd})
 rrst porq RST_N 1k
 crst RST_N 0 10f
 

@@ -68,10 +68,13 @@ class Run:
         if kit:
             out.append("* kit cells of the levels above the core")
             out.append(kit)
-        for key, value in (params or {}).items():
-            out.append(f".param {key}={value}")
+        # Overrides follow the template's own .param lines, since the last one wins.
+        overrides = [f".param {key}={value}" for key, value in (params or {}).items()]
+        if overrides and not any(line.strip().lower() == ".control" for line in body):
+            raise ValueError(f"{template}: parameters given but no .control to place them before")
         for line in body:
             if line.strip().lower() == ".control":
+                out.extend(overrides)
                 out.extend(probe)
                 out.append(line)
             elif line.strip() == "*@xhigh":

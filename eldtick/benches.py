@@ -21,9 +21,9 @@ DEFAULT_CODE = 38
 T_STEP = 20e-9
 T_RAMP = 10e-6
 T_POR = 300e-6             # pin table minimum, used where the start-up is judged
-T_POR_PRESET = 100e-6      # benches that start from presets
-T_SETTLE = 500e-6          # release to lock, with presets
-WINDOW = 10                # cycles averaged for a locked frequency
+T_RELEASE_PRESET = 5e-6    # benches that start from the operating point in reset
+T_SETTLE = 300e-6          # release to lock from the precharge
+WINDOW = 5                 # cycles averaged for a locked frequency
 PARALLEL = 3
 SWEEP_TEMPS = [-20.0, 0.0, 27.0, 55.0, 85.0]
 VECTORS = ["v(clk)", "v(xdut.xcore.vctl)", "v(xdut.xcore.vh)", "i(vip)", "v(xdut.ckv)"]
@@ -94,20 +94,23 @@ class Loop:
         self.run = run
         self.ohms = ohms
 
-    def simulate(self, label, t_stop, code=DEFAULT_CODE, temp=None, preset=True, vdd=None,
-                 t_por=None, **params):
+    def simulate(self, label, t_stop, code=DEFAULT_CODE, temp=None, preset=True, vdd=None, **params):
+        """A run from the 10 us supply ramp with the pin table's reset, or, with a
+        preset, from the operating point in reset with V_H at V_REF of the code."""
         params = {"code": code, "code_after": params.pop("code_after", code), **params}
         if vdd is not None:
             params["vdd"] = vdd
+        supply = float(params.get("vdd", self.run.vdd))
         extra = []
         if preset:
             if self.ohms is None:
                 raise ValueError("a preset needs the ladder")
-            # V_H starts at V_REF of the code; VCTL comes from the reset precharge.
+            params.update(v_start=supply, t_release=T_RELEASE_PRESET)
             extra.append(f".ic v(xdut.xcore.vh)={IR_A * self.ohms[code]:.4f}")
-            params.setdefault("t_por", T_POR_PRESET if t_por is None else t_por)
+            # The ring's symmetric operating point does not start by itself.
+            extra.append(".ic v(xdut.xcore.xvco.a1)=0")
         else:
-            params.setdefault("t_por", T_POR if t_por is None else t_por)
+            params.update(v_start=0, t_release=T_RAMP + T_POR)
         control = ["set num_threads=1"]
         if temp is not None:
             control.append(f"option temp = {temp:g}")
@@ -117,8 +120,7 @@ class Loop:
         deck = self.run.deck("benches/loop.sp", params, control=control, extra=extra)
         self.run.simulate(deck, label)
         time, values = read_wrdata(self.run.data(f"{label}.data"))
-        supply = float(params.get("vdd", self.run.vdd))
-        trace = Trace(time, values[1], values[3], values[5], values[7], supply, params["t_por"])
+        trace = Trace(time, values[1], values[3], values[5], values[7], supply, params["t_release"])
         trace.ckv_edges = rising_edges(time, values[9], supply / 2)
         return trace
 
@@ -129,14 +131,14 @@ class Loop:
             return [future.result() for future in futures]
 
     def locked(self, label, **kwargs):
-        return self.simulate(label, T_POR_PRESET + T_RAMP + T_SETTLE + (WINDOW + 2) / TARGET_HZ * 1.7, **kwargs)
+        return self.simulate(label, T_RELEASE_PRESET + T_SETTLE + (WINDOW + 2) / TARGET_HZ * 1.7, **kwargs)
 
 
 class Trace:
-    def __init__(self, time, clk, vctl, vh, current, vdd, t_por):
+    def __init__(self, time, clk, vctl, vh, current, vdd, release):
         self.time, self.clk, self.vctl, self.vh, self.current = time, clk, vctl, vh, current
         self.vdd = vdd
-        self.release = T_RAMP + t_por
+        self.release = release
         self.edges = rising_edges(time, clk, vdd / 2)
         self.freqs = cycle_frequencies(time, clk, vdd / 2)
 
@@ -195,7 +197,7 @@ def iref():
     run = Run("iref")
     ohms, _ = ladder(run)
     loop = Loop(run, ohms)
-    traces = loop.many([(f"iref{na}", T_POR_PRESET + T_RAMP + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
+    traces = loop.many([(f"iref{na}", T_RELEASE_PRESET + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
                          {"iref": f"{na}n"}) for na in (90, 100, 110)])
     low, mid, high = (trace.frequency() for trace in traces)
     show("f90_khz", low / 1e3)
@@ -211,7 +213,7 @@ def search(loop, ohms, temp=None):
     needed = ohms[DEFAULT_CODE] * first / TARGET_HZ
     predicted = int(np.argmin(np.abs(ohms - needed)))
     codes = sorted({min(max(c, 0), CODES - 1) for c in (predicted - 1, predicted, predicted + 1)} - {DEFAULT_CODE})
-    traces = loop.many([(f"code{c}", T_POR_PRESET + T_RAMP + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
+    traces = loop.many([(f"code{c}", T_RELEASE_PRESET + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
                          {"code": c, "temp": temp}) for c in codes])
     tried = {DEFAULT_CODE: first}
     tried.update({c: trace.frequency() for c, trace in zip(codes, traces)})
@@ -240,7 +242,7 @@ def tc():
     loop = Loop(run, ohms)
     best, tried, _ = search(loop, ohms, temp=27.0)
     others = [temp for temp in SWEEP_TEMPS if temp != 27.0]
-    traces = loop.many([(f"temp{k}", T_POR_PRESET + T_RAMP + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
+    traces = loop.many([(f"temp{k}", T_RELEASE_PRESET + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
                          {"code": best, "temp": temp}) for k, temp in enumerate(others)])
     freqs = dict(zip(others, (trace.frequency() for trace in traces)))
     freqs[27.0] = tried[best]
@@ -257,7 +259,7 @@ def line():
     run = Run("line")
     ohms, _ = ladder(run)
     loop = Loop(run, ohms)
-    low, high = loop.many([(f"vdd{k}", T_POR_PRESET + T_RAMP + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
+    low, high = loop.many([(f"vdd{k}", T_RELEASE_PRESET + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
                             {"vdd": v}) for k, v in enumerate((1.62, 1.98))])
     f_low, f_high = low.frequency(), high.frequency()
     show("f162_khz", f_low / 1e3)
@@ -269,7 +271,7 @@ def line():
 def ripple():
     run = Run("ripple")
     ohms, _ = ladder(run)
-    t_square = T_RAMP + T_POR_PRESET + T_SETTLE + 22 / TARGET_HZ
+    t_square = T_RELEASE_PRESET + T_SETTLE + 22 / TARGET_HZ
     trace = Loop(run, ohms).simulate("ripple", t_square + 25 / TARGET_HZ, vsq=0.05, t_sq=t_square)
     start = trace.edges[trace.edges <= t_square][-1]
     after = trace.edges[trace.edges >= start]
@@ -299,7 +301,7 @@ def startup():
 def step():
     run = Run("step")
     ohms, _ = ladder(run)
-    t_step = T_RAMP + T_POR_PRESET + T_SETTLE
+    t_step = T_RELEASE_PRESET + T_SETTLE
     after = DEFAULT_CODE + 4
     trace = Loop(run, ohms).simulate("step", t_step + 40 / TARGET_HZ, code_after=after, t_step=t_step)
     before = trace.frequency(end=t_step)

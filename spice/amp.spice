@@ -43,8 +43,8 @@ xpp REPLICA RST_N VCTL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 * replica of the VCO's control follower on its floor diode
 * Both are the vco devices scaled to carry the 102 nA of reset at their lock current
 * density, so the precharge lands just below the lock VCTL and tracks PVT.
-xmr REPLICA REPLICA rs VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmd rs rs VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmr REPLICA REPLICA rs VSS sky130_fd_pr__nfet_01v8_lvt w=38 l=8 ad=11.02 as=11.02 pd=76.58 ps=76.58
+xmd rs rs VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * C_OUT, 10 pF
 xco VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
