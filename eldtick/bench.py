@@ -38,13 +38,15 @@ class Run:
         self.cpu_seconds = 0.0
         self.count = 0
 
-    def deck(self, template, params=None, restore=True, control=None, extra=None):
+    def deck(self, template, params=None, restore=True, control=None, extra=None, edit=None):
         """Deck text from a template path, with .param overrides and the TC restore.
 
         `control` lines, where given, form the .control section (the template has
         none), and the restore goes at its start. `extra` lines join the circuit.
         """
         text = netlist.inline_includes(Path(netlist.ROOT, template).read_text())
+        if edit:
+            text = edit(text)
         lines = text.splitlines()
         title, body = lines[0], lines[1:]
         if control is not None:
@@ -86,6 +88,12 @@ class Run:
         if restore and not any(line.strip() == "*@xhigh" for line in body):
             raise ValueError(f"{template}: no *@xhigh line, so R_REF would run without its TC")
         return "\n".join(out) + "\n"
+
+    def use_netlist(self, text, name):
+        """Simulate an edited copy of the netlist from here on."""
+        self.netlist_path = self.folder / name
+        self.netlist_path.write_text(text)
+        self.netlist = text
 
     def simulate(self, deck_text, label):
         """Run ngspice on one deck in the bench folder; return the figures it echoed."""

@@ -25,7 +25,7 @@ T_RELEASE_PRESET = 5e-6    # benches that start from the operating point in rese
 T_SETTLE = 300e-6          # release to lock from the precharge
 WINDOW = 5                 # cycles averaged for a locked frequency
 PARALLEL = 3
-SWEEP_TEMPS = [-20.0, 0.0, 27.0, 55.0, 85.0]
+LOCK_STOP = T_RELEASE_PRESET + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ
 VECTORS = ["v(clk)", "v(xdut.xcore.vctl)", "v(xdut.xcore.vh)", "i(vip)", "v(xdut.ckv)"]
 
 
@@ -93,6 +93,8 @@ class Loop:
     def __init__(self, run, ohms=None):
         self.run = run
         self.ohms = ohms
+        self.edit = None
+        self.probes = []
 
     def simulate(self, label, t_stop, code=DEFAULT_CODE, temp=None, preset=True, vdd=None, **params):
         """A run from the 10 us supply ramp with the pin table's reset, or, with a
@@ -114,14 +116,16 @@ class Loop:
         control = ["set num_threads=1"]
         if temp is not None:
             control.append(f"option temp = {temp:g}")
-        control += [f"save {' '.join(VECTORS)}",
+        vectors = VECTORS + self.probes
+        control += [f"save {' '.join(vectors)}",
                     f"tran {T_STEP:g} {t_stop:g}",
-                    f"wrdata {label}.data {' '.join(VECTORS)}"]
-        deck = self.run.deck("benches/loop.sp", params, control=control, extra=extra)
+                    f"wrdata {label}.data {' '.join(vectors)}"]
+        deck = self.run.deck("benches/loop.sp", params, control=control, extra=extra, edit=self.edit)
         self.run.simulate(deck, label)
         time, values = read_wrdata(self.run.data(f"{label}.data"))
         trace = Trace(time, values[1], values[3], values[5], values[7], supply, params["t_release"])
         trace.ckv_edges = rising_edges(time, values[9], supply / 2)
+        trace.probes = {probe: values[11 + 2 * k] for k, probe in enumerate(self.probes)}
         return trace
 
     def many(self, jobs):
@@ -131,7 +135,7 @@ class Loop:
             return [future.result() for future in futures]
 
     def locked(self, label, **kwargs):
-        return self.simulate(label, T_RELEASE_PRESET + T_SETTLE + (WINDOW + 2) / TARGET_HZ * 1.7, **kwargs)
+        return self.simulate(label, LOCK_STOP, **kwargs)
 
 
 class Trace:
@@ -163,10 +167,12 @@ class Trace:
     def at(self, trace, when):
         return float(np.interp(when, self.time, trace))
 
-    def mean_current(self, cycles=WINDOW):
+    def mean_current(self, cycles=WINDOW, values=None):
+        """Mean over the last whole CLK cycles, of the IP's supply current by default."""
+        values = self.current if values is None else values
         start, stop = self.edges[-1 - cycles], self.edges[-1]
         inside = (self.time >= start) & (self.time <= stop)
-        return np.trapezoid(self.current[inside], self.time[inside]) / (self.time[inside][-1] - self.time[inside][0])
+        return np.trapezoid(values[inside], self.time[inside]) / (self.time[inside][-1] - self.time[inside][0])
 
 
 def lock():
@@ -183,12 +189,25 @@ def lock():
 
 
 def power():
+    """Supply power while locked, and the share of each block through 0 V sources."""
     run = Run("power")
     ohms, _ = ladder(run)
-    trace = Loop(run, ohms).locked("power")
+    split, core_sources = netlist.split_supply(run.netlist, "core")
+    run.use_netlist(split, "power_split.spice")
+    _, top_sources = netlist.split_supply((netlist.ROOT / "spice" / "eldtick.spice").read_text(), "eldtick")
+
+    loop = Loop(run, ohms)
+    loop.edit = lambda text: netlist.split_supply(text, "eldtick")[0]
+    loop.probes = ([f"i(v.xdut.xcore.{name})" for name in core_sources]
+                   + [f"i(v.xdut.{name})" for name in top_sources if name != "vsplit_xcore"])
+    trace = loop.locked("power")
+
     current = trace.mean_current()
     show("uw", current * trace.vdd * 1e6)
     show("i_na", current * 1e9)
+    for probe, values in trace.probes.items():
+        block = probe.split(".")[-1].removesuffix(")").removeprefix("vsplit_x")
+        show(f"i_{block}_na", trace.mean_current(values=values) * 1e9)
     show("freq_khz", trace.frequency() / 1e3)
     show("cpu_s", run.cpu_seconds, 3)
 
@@ -197,7 +216,7 @@ def iref():
     run = Run("iref")
     ohms, _ = ladder(run)
     loop = Loop(run, ohms)
-    traces = loop.many([(f"iref{na}", T_RELEASE_PRESET + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
+    traces = loop.many([(f"iref{na}", LOCK_STOP,
                          {"iref": f"{na}n"}) for na in (90, 100, 110)])
     low, mid, high = (trace.frequency() for trace in traces)
     show("f90_khz", low / 1e3)
@@ -207,14 +226,17 @@ def iref():
     show("cpu_s", run.cpu_seconds, 3)
 
 
+def predict(ohms, frequency, code=DEFAULT_CODE):
+    """The code whose R_REF brings a lock at `code` to 100 kHz, since F goes as 1/R_REF."""
+    return int(np.argmin(np.abs(ohms - ohms[code] * frequency / TARGET_HZ)))
+
+
 def search(loop, ohms, temp=None):
     """Trim search: the default code, the code R(code) predicts, and its neighbours."""
     first = loop.locked("code38", temp=temp).frequency()
-    needed = ohms[DEFAULT_CODE] * first / TARGET_HZ
-    predicted = int(np.argmin(np.abs(ohms - needed)))
+    predicted = predict(ohms, first)
     codes = sorted({min(max(c, 0), CODES - 1) for c in (predicted - 1, predicted, predicted + 1)} - {DEFAULT_CODE})
-    traces = loop.many([(f"code{c}", T_RELEASE_PRESET + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
-                         {"code": c, "temp": temp}) for c in codes])
+    traces = loop.many([(f"code{c}", LOCK_STOP, {"code": c, "temp": temp}) for c in codes])
     tried = {DEFAULT_CODE: first}
     tried.update({c: trace.frequency() for c, trace in zip(codes, traces)})
     best = min(tried, key=lambda c: abs(tried[c] - TARGET_HZ))
@@ -240,18 +262,15 @@ def tc():
     run = Run("tc")
     ohms, _ = ladder(run)
     loop = Loop(run, ohms)
-    best, tried, _ = search(loop, ohms, temp=27.0)
-    others = [temp for temp in SWEEP_TEMPS if temp != 27.0]
-    traces = loop.many([(f"temp{k}", T_RELEASE_PRESET + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
-                         {"code": best, "temp": temp}) for k, temp in enumerate(others)])
-    freqs = dict(zip(others, (trace.frequency() for trace in traces)))
-    freqs[27.0] = tried[best]
-    temps = sorted(freqs)
-    for k, temp in enumerate(temps):
+    code = predict(ohms, loop.locked("code38", temp=27.0).frequency())
+    traces = loop.many([(f"temp{k}", LOCK_STOP, {"code": code, "temp": temp})
+                        for k, temp in enumerate(TC_TEMPS)])
+    freqs = [trace.frequency() for trace in traces]
+    for k, (temp, freq) in enumerate(zip(TC_TEMPS, freqs)):
         show(f"temp{k}_c", temp)
-        show(f"f{k}_khz", freqs[temp] / 1e3)
-    show("code", best)
-    show("box_ppm", box_tc_ppm(temps, [freqs[temp] for temp in temps]))
+        show(f"f{k}_khz", freq / 1e3)
+    show("code", code)
+    show("box_ppm", box_tc_ppm(TC_TEMPS, freqs))
     show("cpu_s", run.cpu_seconds, 3)
 
 
@@ -259,7 +278,7 @@ def line():
     run = Run("line")
     ohms, _ = ladder(run)
     loop = Loop(run, ohms)
-    low, high = loop.many([(f"vdd{k}", T_RELEASE_PRESET + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ,
+    low, high = loop.many([(f"vdd{k}", LOCK_STOP,
                             {"vdd": v}) for k, v in enumerate((1.62, 1.98))])
     f_low, f_high = low.frequency(), high.frequency()
     show("f162_khz", f_low / 1e3)
@@ -287,7 +306,7 @@ def ripple():
 
 def startup():
     run = Run("startup")
-    t_stop = 2.2e-3
+    t_stop = 1.2e-3
     trace = Loop(run).simulate("startup", t_stop, preset=False)
     final = trace.frequency()
     when = lock_time(trace.edges[1:], trace.freqs, final, 0.01, hold=WINDOW)

@@ -168,3 +168,29 @@ def cells_used(text):
 
 def defined_cells(text):
     return set(subcircuits(text))
+
+
+def split_supply(text, subckt, supply="VDD"):
+    """Give each instance in `subckt` its own 0 V source from `supply`, to read its current.
+
+    Returns the new text and the names of the sources, one per instance.
+    """
+    out, sources, inside = [], [], False
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and words[1].lower() == subckt.lower():
+            inside = True
+        elif inside and keyword == ".ends":
+            inside = False
+            for name in sources:
+                out.append(f"v{name} {supply} {supply.lower()}_{name} 0")
+        elif inside and keyword.startswith("x") and supply in words[1:]:
+            name = f"split_{keyword}"
+            sources.append(name)
+            line = " ".join([words[0]] + [f"{supply.lower()}_{name}" if word == supply else word
+                                           for word in words[1:]])
+        out.append(line)
+    if not sources:
+        raise ValueError(f"no instance on {supply} in subcircuit {subckt}")
+    return "\n".join(out) + "\n", [f"v{name}" for name in sources]

@@ -24,12 +24,12 @@ xm4c f2 FOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.5
 xm5 d7 FOLD f1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm6 OUT FOLD f2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* output mirror, two l=20 units in series for output resistance
-* Wide for weak inversion at 2 nA, which keeps its drop near 0.1 V at the top of the range.
-xm7a m7 d7 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm7b d7 d7 m7 VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm8a m8 d7 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm8b OUT d7 m8 VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output mirror, two l=4 units in series
+* Small gate area on d7 keeps its pole near 70 kHz, far above the loop's crossover.
+xm7a m7 d7 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7b d7 d7 m7 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm8a m8 d7 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm8b OUT d7 m8 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset: output off, VCTL on the replica
 * Long inverter devices: at l=0.15 the off PMOS leaks 37 nA at ff and 85 C.
