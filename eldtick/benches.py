@@ -25,6 +25,7 @@ T_RELEASE_PRESET = 5e-6    # benches that start from the operating point in rese
 T_SETTLE = 300e-6          # release to lock from the precharge
 WINDOW = 5                 # cycles averaged for a locked frequency
 PARALLEL = 3
+T_STARTUP = 1.2e-3           # startup run, from the start of the ramp
 LOCK_STOP = T_RELEASE_PRESET + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ
 VECTORS = ["v(clk)", "v(xdut.xcore.vctl)", "v(xdut.xcore.vh)", "i(vip)", "v(xdut.ckv)"]
 
@@ -306,7 +307,7 @@ def ripple():
 
 def startup():
     run = Run("startup")
-    t_stop = 1.2e-3
+    t_stop = T_STARTUP
     trace = Loop(run).simulate("startup", t_stop, preset=False)
     final = trace.frequency()
     when = lock_time(trace.edges[1:], trace.freqs, final, 0.01, hold=WINDOW)
