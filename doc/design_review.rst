@@ -48,7 +48,8 @@ Plan
      - Sequencer, CLK and switch drivers need about 40 nA, not 20, at 400 kHz.
      - power_budget margin
      - Budget rebuilt from the typical Liberty, minimum CLK buffer.
-     - ``power`` prints the total; the split per block is pending
+     - ``power`` prints the total and the current of each block, read through 0 V
+       sources that the bench puts in the supply of each instance
    * - 6
      - A 0.7 % σ mirror ratio drifts with temperature and takes a 3σ part past
        150 ppm/°C, and tc_box runs without mismatch.
@@ -125,14 +126,17 @@ First cut
      - The loop did not lock: the VCO floor was seven times too fast and the counter
        miscounted ringing CKV edges.
      - blocks lock_typical
-     - VCO redesigned open loop first; gear integration; the counter checked on the
-       VCO's own CKV.
+     - VCO redesigned open loop first (three-stage ring, floor 125 to 182 kHz, top
+       850 kHz and up). The miscount was numerical: the loop runs Gear with
+       trtol = 0.2 and a 20 ns maximum step, and the counter is checked on the VCO's
+       own CKV.
      - ``vco`` (F(VCTL), edge count against the counter) and ``lock``
    * - 17
      - The lock post read lock.dat from the project's root and found nothing.
      - lock_typical can't be judged
      - Whole-loop benches are command benches that work in their run folder.
-     - ``lock`` through ``signoff run``
+     - ``lock`` through ``signoff run``; it also prints ``ckv_per_clk``, which is 4
+       only when the sequencer counts every VCO edge
    * - 18
      - The IREF pin's 0.15 V floor at ss_cold was not shown.
      - IREF compliance

@@ -1,5 +1,6 @@
 """Eldtick command benches. Usage: python3 -m eldtick.benches BENCH (run by signoff)."""
 
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -21,11 +22,16 @@ DEFAULT_CODE = 38
 T_STEP = 20e-9
 T_RAMP = 10e-6
 T_POR = 300e-6             # pin table minimum, used where the start-up is judged
-T_RELEASE_PRESET = 5e-6    # benches that start from the operating point in reset
+T_RELEASE_PRESET = 50e-9   # benches that start from the operating point in reset
 T_SETTLE = 300e-6          # release to lock from the precharge
+# VCTL presets: the vco bench's VCTL for 400 kHz by process, its K_F, and the ratio of the
+# tt lock to the ideal 1/(2 R C_SW) (lock bench, tt: 99.99 kHz at R*C_SW = 4.888 us).
+VCTL_400K = {"tt": 0.911, "ss": 1.100, "ff": 0.728}
+K_F = 7.3
+LOCK_TO_IDEAL = 0.977
 WINDOW = 5                 # cycles averaged for a locked frequency
 PARALLEL = 3
-T_STARTUP = 1.2e-3           # startup run, from the start of the ramp
+T_STARTUP = 2.1e-3           # startup run, from the start of the ramp
 LOCK_STOP = T_RELEASE_PRESET + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ
 VECTORS = ["v(clk)", "v(xdut.xcore.vctl)", "v(xdut.xcore.vh)", "i(vip)", "v(xdut.ckv)"]
 
@@ -96,6 +102,7 @@ class Loop:
         self.ohms = ohms
         self.edit = None
         self.probes = []
+        self.c_sw = None if ohms is None else capacitance(run, csw_cap_line(run.netlist))
 
     def simulate(self, label, t_stop, code=DEFAULT_CODE, temp=None, preset=True, vdd=None, **params):
         """A run from the 10 us supply ramp with the pin table's reset, or, with a
@@ -110,6 +117,10 @@ class Loop:
                 raise ValueError("a preset needs the ladder")
             params.update(v_start=supply, t_release=T_RELEASE_PRESET)
             extra.append(f".ic v(xdut.xcore.vh)={IR_A * self.ohms[code]:.4f}")
+            # VCTL from the VCO's curve at the frequency the code should give. The
+            # release comes 50 ns after the operating point, before the replica
+            # can pull it away.
+            extra.append(f".ic v(xdut.xcore.vctl)={self.vctl_preset(code):.4f}")
             # The ring's symmetric operating point does not start by itself.
             extra.append(".ic v(xdut.xcore.xvco.a1)=0")
         else:
@@ -128,6 +139,11 @@ class Loop:
         trace.ckv_edges = rising_edges(time, values[9], supply / 2)
         trace.probes = {probe: values[11 + 2 * k] for k, probe in enumerate(self.probes)}
         return trace
+
+    def vctl_preset(self, code):
+        expected = LOCK_TO_IDEAL / (2 * self.ohms[code] * self.c_sw)
+        process = os.environ.get("SIGNOFF_PROCESS", "tt")
+        return VCTL_400K[process] + np.log(4 * expected / 400e3) / K_F
 
     def many(self, jobs):
         """Run (label, t_stop, kwargs) jobs side by side."""

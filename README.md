@@ -1,0 +1,94 @@
+# Eldtick
+
+Eldtick is the always-on 100 kHz sleep clock of a SKY130 radio SoC. It is a resistive
+frequency-locked loop with no comparator. A cascoded PMOS mirror copies the 100 nA
+reference current into two branches. One flows through the trimmed resistor R_REF and
+sets V_REF near 0.4 V. The other charges the MIM capacitor C_SW for exactly half an
+output period, after which the peak is shared onto a hold capacitor and C_SW is
+discharged. A subthreshold folded-cascode OTA integrates V_H − V_REF on its output
+capacitor and steers a current-starved VCO running at four times the output
+frequency. In lock the peak equals V_REF, so F = 1/(2·R_REF·C_SW) and I_REF cancels.
+R_REF is a series pair of res_xhigh_po and res_high_po whose temperature
+coefficients cancel.
+
+```
+        VDD ─────────────┬──────────────────────────────┬──────────────┐
+                   ┌─────┴─────┐ IR        VREF   ┌─────┴────┐        │
+ IREF ◄────────────┤  mirror   ├──────────┬──────►│   amp    │ VCTL ┌─┴────┐ CKV
+                   │           │ IC       │   VH  │  + C_OUT ├─────►│ vco  ├──────┐
+                   │           ├──────┐ ┌─┴────┐ ►│          │      └──────┘      │
+                   └───────────┘      └►│ csw  ├─┘└────▲─────┘                    │
+                               ┌────────┤C_SW  │◄── PH_CHG PH_SHR PH_DIS ◄──┐     │
+ TRIM[5:0] ──────────────────► │  rref  │C_H   │         RST_N (precharge)  │     │
+                               └───┬────┴──────┘                      ┌─────┴───┐ │
+        VSS ───────────────────────┘                  RST_N ────────► │   seq   │◄┘
+                                                                      └────┬────┘
+                                                              CLK ◄── hd buffer
+```
+
+The sequencer is a two-bit Johnson counter on the VCO clock: two VCO periods of
+charge, one of share and one of discharge. CLK is its lower bit, low in reset. While
+RST_N is low the OTA is cut off its output capacitor, and VCTL is precharged by a
+replica of the VCO's control path that takes the IC branch, so every release starts
+just below the lock voltage.
+
+## Results
+
+All figures are schematic simulations (the core is not drawn yet), from the
+whole run `signoff run signoff/eldtick.toml -j 8` of this tree unless the run column
+says otherwise. A row marked open is in `signoff/pending` or misses at the corner shown.
+
+RESULTS_TABLE
+
+The cost of a whole-loop transient at lock is 431 CPU-seconds per simulated ms at tt
+(`cpu_s_per_ms` of `signoff sim signoff/eldtick.toml lock --corner tt`). That is far
+above the 30 we planned, because the kit's flip-flops only count the VCO's edges
+correctly under Gear integration with trtol = 0.2 and a 20 ns maximum step (see
+doc/notes/seq-gear-trtol.md). The benches therefore start from the operating point in
+reset with V_H preset to V_REF of the code, and only the lock and startup benches run
+the 10 µs supply ramp and the 0.3 ms reset.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V, shared with the digital baseband |
+| VSS | ground | |
+| IREF | input | 100 nA drawn out of the pin by the SoC's reference sink; the pin stays at or above 0.15 V at ss_cold (0.45 V in the mirror bench) |
+| TRIM[5:0] | input, static | R_REF trim code, R_REF = R_M·(1.25 − 0.00794·code); a higher code gives a higher frequency; default 38 |
+| RST_N | input | active-low reset from the SoC's power-on reset; low while VDD ramps and for at least 0.3 ms after VDD is in range |
+| CLK | output | 100 kHz, 50 % duty, low in reset; drives one sky130_fd_sc_hd clock-buffer input and 50 fF |
+
+## Blocks
+
+| Block | File | Bench |
+|---|---|---|
+| mirror | spice/mirror.spice | benches/mirror.sp |
+| rref | spice/rref.spice | benches/rref.sp through `eldtick.benches rref` |
+| csw | spice/csw.spice | benches/csw.sp |
+| amp | spice/amp.spice | benches/amp.sp |
+| vco | spice/vco.spice | benches/vco.sp |
+| core | spice/core.spice, the five blocks | |
+| seq | rtl/seq.sv, synthesised by Yosys onto sky130_fd_sc_hd | |
+| eldtick | spice/eldtick.spice: core, seq and the CLK buffer | benches/loop.sp through `eldtick.benches` |
+
+The whole-loop benches (lock, power, iref, trim, tc, line, ripple, startup, step) are
+command benches in `eldtick/benches.py`. Each builds its deck from benches/loop.sp and
+the netlist that signoff gives the run, and restores res_xhigh_po's temperature
+coefficient on every instance it finds there (`eldtick/netlist.py`), since ngspice
+drops it. The error budget is in doc/budget.rst and the review findings with their
+tests in doc/design_review.rst. Design failures met on the way are in doc/notes/.
+
+## Use
+
+The project needs the `signoff` command, ngspice, Yosys, the sky130A PDK under
+$PDK_ROOT, and Python 3.11 with numpy and pytest (`python3 -m pip install numpy pytest`).
+Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+failing item is on the open list in `signoff/pending`.
+
+```
+make lock     # the whole circuit locking at tt: frequency, drift, CPU cost, then power
+make check    # unit tests, signoff run on every bench at every corner, open items (what CI runs)
+```
+
+`make gmid` writes the gm/ID tables used for sizing to build/gmid/.
