@@ -116,7 +116,11 @@ class Loop:
             if self.ohms is None:
                 raise ValueError("a preset needs the ladder")
             params.update(v_start=supply, t_release=T_RELEASE_PRESET)
-            extra.append(f".ic v(xdut.xcore.vh)={IR_A * self.ohms[code]:.4f}")
+            v_ref = float(params.get("iref", IR_A)) * self.ohms[code]
+            # V_REF too, since the operating point can land on a false solution of
+            # the res_xhigh_po body (V_REF at -0.55 V was seen at tt).
+            extra.append(f".ic v(xdut.xcore.vref)={v_ref:.4f}")
+            extra.append(f".ic v(xdut.xcore.vh)={v_ref:.4f}")
             # VCTL from the VCO's curve at the frequency the code should give. The
             # release comes 50 ns after the operating point, before the replica
             # can pull it away.
@@ -234,7 +238,7 @@ def iref():
     ohms, _ = ladder(run)
     loop = Loop(run, ohms)
     traces = loop.many([(f"iref{na}", LOCK_STOP,
-                         {"iref": f"{na}n"}) for na in (90, 100, 110)])
+                         {"iref": na * 1e-9}) for na in (90, 100, 110)])
     low, mid, high = (trace.frequency() for trace in traces)
     show("f90_khz", low / 1e3)
     show("f100_khz", mid / 1e3)
