@@ -29,6 +29,7 @@ T_SETTLE = 300e-6          # release to lock from the precharge
 VCTL_400K = {"tt": 0.911, "ss": 1.100, "ff": 0.728}
 K_F = 7.3
 LOCK_TO_IDEAL = 0.977
+STILL_V = 5e-3             # most VCTL may move over WINDOW cycles in a lock
 WINDOW = 5                 # cycles averaged for a locked frequency
 PARALLEL = 3
 T_STARTUP = 2.1e-3           # startup run, from the start of the ramp
@@ -179,6 +180,13 @@ class Trace:
         before = self.frequency(end=self.edges[-1 - WINDOW])
         return (now - before) / now * 100
 
+    def check_still(self, cycles=WINDOW, limit=STILL_V):
+        """A steady CLK is no lock while VCTL is still moving (a loop that slides to the VCO's floor)."""
+        start = self.edges[-1 - cycles]
+        moved = abs(self.vctl[-1] - self.at(self.vctl, start))
+        if moved > limit:
+            raise RuntimeError(f"not locked: VCTL moved {moved * 1e3:.1f} mV over the last {cycles} cycles")
+
     def ckv_per_clk(self, cycles=WINDOW):
         """VCO edges per CLK cycle over the last cycles; the counter makes it exactly 4."""
         start, stop = self.edges[-1 - cycles], self.edges[-1]
@@ -312,7 +320,8 @@ def ripple():
     run = Run("ripple")
     ohms, _ = ladder(run)
     t_square = T_RELEASE_PRESET + T_SETTLE + 22 / TARGET_HZ
-    trace = Loop(run, ohms).simulate("ripple", t_square + 25 / TARGET_HZ, vsq=0.05, t_sq=t_square)
+    # 20 cycles after the square at down to 60 kHz, the slowest code at ss_cold
+    trace = Loop(run, ohms).simulate("ripple", t_square + 36 / TARGET_HZ, vsq=0.05, t_sq=t_square)
     start = trace.edges[trace.edges <= t_square][-1]
     after = trace.edges[trace.edges >= start]
     if len(after) < 21:
@@ -330,6 +339,7 @@ def startup():
     t_stop = T_STARTUP
     trace = Loop(run).simulate("startup", t_stop, preset=False)
     final = trace.frequency()
+    trace.check_still()
     when = lock_time(trace.edges[1:], trace.freqs, final, 0.01, hold=WINDOW)
     show("lock_ms", when * 1e3)
     show("final_khz", final / 1e3)

@@ -34,14 +34,52 @@ just below the lock voltage.
 
 ## Results
 
-All figures are schematic simulations (the core is not drawn yet), from the
-whole run `signoff run signoff/eldtick.toml -j 8` of this tree unless the run column
-says otherwise. A row marked open is in `signoff/pending` or misses at the corner shown.
+All figures are schematic simulations, because the core is not drawn yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| lock_typical (kHz, code 38) | 95 to 105, tt | 99.97 | | | met |
+| trimmed_frequency (%, 27 °C, 1.8 V) | ≤ 1 | 0.029 (code 38) | 0.035 (code 60) | 0.31 (code 3) | met |
+| iref_rejection (%) | ≤ 0.5 | 0.024 | 0.025 | 5.26 | open |
+| line_sensitivity (%/V) | ≤ 1 | 0.078 | 0.111 | 0.053 | met |
+| tc_box (ppm/°C) | ≤ 150 | 86.9 | 8900 | 301 | open |
+| tc_box_stretch (ppm/°C) | ≤ 60, tt | 86.9 | | | stretch, missed |
+| supply_square (%) | ≤ 0.2 | 0.045 | no figure | 0.77 | open |
+| startup (ms) | ≤ 2 | 0.457 | no lock | | open |
+| power (µW) | ≤ 1.5, tt | 0.743 | | | met |
+| power_budget (µW) | ≤ 0.76, tt | 0.743 | | | stretch, met |
+| step_overshoot (%) | ≤ 20 | 0.04 | 0.03 | 533 | open |
+| untrimmed_sigma, phase_margin, model_agreement | | | | | model not built |
+| logic_bench, logic_reset, flow_slack, flow_violations | | | | | not built |
 
-The cost of a whole-loop transient at lock is 431 CPU-seconds per simulated ms at tt
-(`cpu_s_per_ms` of `signoff sim signoff/eldtick.toml lock --corner tt`). That is far
+Figures are from `make check` on commit 2d9734e (the `signoff run` of every bench at
+every corner, schematic). The open rows and the reason for each are in
+`signoff/pending`. Most ff_hot misses come from the sequencer miscounting the VCO's
+edges in simulation at 85 °C, and the ss_cold start-up from V_H overshooting the OTA's
+input range. The power at tt splits into 328 nA for the mirror (I_REF and its copies,
+which feed the other blocks), 43 nA for the VCO, 18 nA for the sequencer, 10 nA for
+the CLK buffer, 9 nA for the switch drivers and 4 nA for the OTA's output branch
+(`power` bench).
+
+Block benches at tt, ss_cold and ff_hot (`signoff sim signoff/eldtick.toml BENCH`):
+
+| Block | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| mirror | IREF pin (V) | 0.744 | 0.449 | 1.053 |
+| mirror | IC/IR change from 0.1 to 0.65 V (%) | 0.004 | 0.004 | 0.005 |
+| rref | R at code 0 / 38 / 63 (MΩ) | 5.17 / 3.93 / 3.11 | | |
+| rref | box TC of R at code 38 (ppm/°C) | 40.9 | 56.9 | 63.2 |
+| csw | V_H against IC·t/C_SW | 0.983 | 0.985 | 0.981 |
+| amp | DC gain (dB) / Gm (nS) | 61.9 / 74.6 | 60.6 / 79.3 | |
+| vco | floor / top (kHz) | 182 / 1947 | 125 / 850 | 153 / 2649 |
+| vco | K_F near 400 kHz (/V), push (/V) | 7.1, 0.056 | 7.5, 0.085 | 7.7, 0.032 |
+
+The rref figures at ss_cold and ff_hot were taken before the ladder was scaled by 0.984
+to centre it on the tt lock; the amp's ff_hot figures were not rerun after its output
+mirror was made smaller.
+
+The cost of a whole-loop transient at lock is 430 CPU-seconds per simulated ms at tt
+(`cpu_s_per_ms` of the lock bench in the same `make check` run). That is far
 above the 30 we planned, because the kit's flip-flops only count the VCO's edges
 correctly under Gear integration with trtol = 0.2 and a 20 ns maximum step (see
 doc/notes/seq-gear-trtol.md). The benches therefore start from the operating point in
