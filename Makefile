@@ -2,7 +2,7 @@
 BLOCKS := spice/mirror.spice spice/rref.spice spice/csw.spice spice/amp.spice spice/vco.spice spice/core.spice
 PYTHON ?= python3
 
-.PHONY: all netlist lock test check signoff clean
+.PHONY: all netlist lock blocks test check signoff clean
 all: netlist seq
 
 netlist: build/spice/core.spice
@@ -33,3 +33,7 @@ clean:
 	rm -rf build
 
 include $(wildcard mk/*.mk)
+
+# block benches at the three corners; no row uses them, so signoff run skips them
+blocks: all
+	signoff sim signoff/eldtick.toml mirror rref csw amp vco --corner tt,ss_cold,ff_hot -j 8 --out build/signoff/blocks | tee build/blocks.txt

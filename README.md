@@ -45,7 +45,7 @@ All figures are schematic simulations, because the core is not drawn yet.
 | tc_box (ppm/°C) | ≤ 150 | 86.9 | 8900 | 301 | open |
 | tc_box_stretch (ppm/°C) | ≤ 60, tt | 86.9 | | | stretch, missed |
 | supply_square (%) | ≤ 0.2 | 0.045 | no figure | 0.77 | open |
-| startup (ms) | ≤ 2 | 0.457 | no lock | | open |
+| startup (ms) | ≤ 2 | 0.457 | no lock | 1.22 | open |
 | power (µW) | ≤ 1.5, tt | 0.743 | | | met |
 | power_budget (µW) | ≤ 0.76, tt | 0.743 | | | stretch, met |
 | step_overshoot (%) | ≤ 20 | 0.04 | 0.03 | 533 | open |
@@ -83,8 +83,9 @@ The cost of a whole-loop transient at lock is 430 CPU-seconds per simulated ms a
 above the 30 we planned, because the kit's flip-flops only count the VCO's edges
 correctly under Gear integration with trtol = 0.2 and a 20 ns maximum step (see
 doc/notes/seq-gear-trtol.md). The benches therefore start from the operating point in
-reset with V_H preset to V_REF of the code, and only the lock and startup benches run
-the 10 µs supply ramp and the 0.3 ms reset.
+reset with V_REF and V_H preset to I_REF·R(code) and VCTL preset from the VCO's curve,
+and release reset 50 ns later. Only the lock and startup benches run the 10 µs supply
+ramp, the 0.3 ms reset and the precharge.
 
 ## Pins
 
@@ -128,5 +129,9 @@ failing item is on the open list in `signoff/pending`.
 make lock     # the whole circuit locking at tt: frequency, drift, CPU cost, then power
 make check    # unit tests, signoff run on every bench at every corner, open items (what CI runs)
 ```
+
+`make blocks` runs the five block benches at the three corners and writes their
+figures to build/blocks.txt. `signoff run` skips them, because no row of the
+specification uses them.
 
 `make gmid` writes the gm/ID tables used for sizing to build/gmid/.
