@@ -20,7 +20,7 @@ root sum of squares.
      - 72
      -
      - 0.1
-     - box TC of R at code 38: 40.9 (tt), 56.9 (ss_cold), 63.2 (ff_hot), ``rref``
+     - box TC of R at code 38: 40.9 (tt), 56.9 (ss_cold), 63.3 (ff_hot), ``rref``
    * - trim switch on-resistance
      - 10
      -
@@ -65,13 +65,12 @@ root sum of squares.
      -
 
 The trim adds up to ±0.53 % after trim, half the local step at the top codes
-(1.04 % at code 63 in ``rref``). With the ladder R_REF = R_M·(1.25 − 0.00794·c)
-and R_M = 4.204 MΩ, the ``rref`` bench puts the code that gives 100 kHz by the ideal
-F = 1/(2·R_REF·C_SW) at 37.2 (tt), 61.6 (ss_cold) and 3.1 (ff_hot), which leaves
-1.4 % of range beyond code 63 at ss_cold and 2.0 % beyond code 0 at ff_hot. The
-C_SW parasitics above lower F by about 1.7 % at every corner, so the measured code
-sits higher than the ideal one, and the spare at ss_cold is smaller than the ideal
-figure. The lock and trim benches give the measured codes.
+(1.04 % at code 63 in ``rref``). The ladder is R_REF = R_M·(1.25 − 0.00794·c) with
+R_M = 4.137 MΩ, scaled so that code 38 locks at 100 kHz at tt. The C_SW parasitics
+above lower F by about 1.7 % at every corner, so the ideal F = 1/(2·R_REF·C_SW) points
+at lower codes than the loop needs: 35.3 (tt), 60.1 (ss_cold) and 0.6 (ff_hot) in
+``rref``, against 38, 60 and 3 found by the ``trim`` bench of the ``make check`` run
+recorded in the README. The measured codes leave about 3 codes of range at each end.
 
 Power follows the plan's table of 390 nA, with the measured block currents in the
 README's results.

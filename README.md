@@ -61,22 +61,23 @@ which feed the other blocks), 43 nA for the VCO, 18 nA for the sequencer, 10 nA 
 the CLK buffer, 9 nA for the switch drivers and 4 nA for the OTA's output branch
 (`power` bench).
 
-Block benches at tt, ss_cold and ff_hot (`signoff sim signoff/eldtick.toml BENCH`):
+Block benches at tt, ss_cold and ff_hot, from `make blocks` on this tree (recorded in
+doc/block-benches.txt):
 
 | Block | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | mirror | IREF pin (V) | 0.744 | 0.449 | 1.053 |
 | mirror | IC/IR change from 0.1 to 0.65 V (%) | 0.004 | 0.004 | 0.005 |
-| rref | R at code 0 / 38 / 63 (MΩ) | 5.17 / 3.93 / 3.11 | | |
-| rref | box TC of R at code 38 (ppm/°C) | 40.9 | 56.9 | 63.2 |
+| rref | R at code 0 / 38 / 63 (MΩ) | 5.17 / 3.93 / 3.11 | 5.77 / 4.38 / 3.47 | 4.56 / 3.46 / 2.74 |
+| rref | box TC of R at code 38 (ppm/°C) | 40.9 | 56.9 | 63.3 |
 | csw | V_H against IC·t/C_SW | 0.983 | 0.985 | 0.981 |
-| amp | DC gain (dB) / Gm (nS) | 61.9 / 74.6 | 60.6 / 79.3 | |
+| amp | DC gain (dB) / Gm (nS) | 61.9 / 74.6 | 60.6 / 79.3 | 62.8 / 69.0 |
 | vco | floor / top (kHz) | 182 / 1947 | 125 / 850 | 153 / 2649 |
 | vco | K_F near 400 kHz (/V), push (/V) | 7.1, 0.056 | 7.5, 0.085 | 7.7, 0.032 |
 
-The rref figures at ss_cold and ff_hot were taken before the ladder was scaled by 0.984
-to centre it on the tt lock; the amp's ff_hot figures were not rerun after its output
-mirror was made smaller.
+By the ideal F = 1/(2·R_REF·C_SW), the ladder leaves 3.0 % of range beyond code 63 at
+ss_cold and 0.3 % beyond code 0 at ff_hot. The measured trim codes (60 and 3) sit
+inside both ends.
 
 The cost of a whole-loop transient at lock is 430 CPU-seconds per simulated ms at tt
 (`cpu_s_per_ms` of the lock bench in the same `make check` run). That is far
