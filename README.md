@@ -44,7 +44,7 @@ All figures are schematic simulations, because the core is not drawn yet.
 | line_sensitivity (%/V) | ≤ 1 | 0.078 | 0.111 | 0.053 | met |
 | tc_box (ppm/°C) | ≤ 150 | 86.9 | 8900 | 301 | open |
 | tc_box_stretch (ppm/°C) | ≤ 60, tt | 86.9 | | | stretch, missed |
-| supply_square (%) | ≤ 0.2 | 0.045 | no figure | 0.77 | open |
+| supply_square (%) | ≤ 0.2 | 0.045 | 0.037 | 0.77 | open |
 | startup (ms) | ≤ 2 | 0.457 | no lock | 1.22 | open |
 | power (µW) | ≤ 1.5, tt | 0.743 | | | met |
 | power_budget (µW) | ≤ 0.76, tt | 0.743 | | | stretch, met |
@@ -53,7 +53,10 @@ All figures are schematic simulations, because the core is not drawn yet.
 | logic_bench, logic_reset, flow_slack, flow_violations | | | | | not built |
 
 Figures are from `make check` on commit 2d9734e (the `signoff run` of every bench at
-every corner, schematic). The open rows and the reason for each are in
+every corner, schematic), except supply_square at ss_cold, which that run cut one cycle
+short and which comes from `signoff sim signoff/eldtick.toml ripple --corner ss_cold`
+after the run was made longer, and startup at ss_cold, which the startup bench now
+refuses as no lock (VCTL still falling 79 mV over the last five cycles). The open rows and the reason for each are in
 `signoff/pending`. Most ff_hot misses come from the sequencer miscounting the VCO's
 edges in simulation at 85 °C, and the ss_cold start-up from V_H overshooting the OTA's
 input range. The power at tt splits into 328 nA for the mirror (I_REF and its copies,
