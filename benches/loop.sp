@@ -1,22 +1,24 @@
 Eldtick whole oscillator in its SoC fixture
 .include spice/eldtick.spice
-.option method=gear trtol=0.2
-.param code=38 code_after=38 t_step=1 iref=100n v_start=0 t_release=310u vsq=0 t_sq=1
+* Gear, since trapezoidal rings on the fast digital edges
+.option method=gear
+.param code=38 code_after=38 t_step=1 iref=100n v_start=0 t_release=310u rst_high=0 vsq=0 t_sq=1
 
 * supply: 10 us ramp from v_start, 1 ohm, optional square of vsq from t_sq
 vsup vs 0 pwl(0 {v_start} 10u {vdd})
 vsq vq vs pulse(0 {vsq} {t_sq} 1n 1n 499n 1u)
 rsup vq vdd 1
 
-* power-on reset, released at t_release
-vpor porq 0 pwl(0 0 {t_release} 0 {t_release+10n} {vdd})
+* power-on reset, released at t_release, or high throughout with rst_high
+vpor porq 0 pwl(0 {rst_high*vdd} {t_release} {rst_high*vdd} {t_release+10n} {vdd})
 rrst porq RST_N 1k
 crst RST_N 0 10f
 
 * I_REF sink: kit NMOS mirror from an ideal source, cannot pull the pin below VSS
 iref vdd ng {iref}
 xmr1 ng ng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmr2 IREF ng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr2 iref_sink ng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vpin IREF iref_sink 0
 
 * static TRIM pins through 10k, code_after from t_step
 bt0 tq0 0 v = v(vdd)*(floor((time < t_step ? code : code_after)/1) - 2*floor((time < t_step ? code : code_after)/2))

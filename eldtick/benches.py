@@ -6,8 +6,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from eldtick import netlist
+from eldtick import netlist, sequencer
 from eldtick.bench import Run, need, show
+from eldtick.checks import check
 from eldtick.measure import box_tc_ppm, cycle_frequencies, lock_time, read_wrdata, rising_edges
 
 V_TOP = 0.4
@@ -19,22 +20,23 @@ TARGET_HZ = 100e3
 DEFAULT_CODE = 38
 
 # whole-loop runs
+# A 100 ns step moved the lock by 0.04 %, so loop runs keep a 20 ns maximum step.
 T_STEP = 20e-9
 T_RAMP = 10e-6
 T_POR = 300e-6             # pin table minimum, used where the start-up is judged
-T_RELEASE_PRESET = 50e-9   # benches that start from the operating point in reset
-T_SETTLE = 300e-6          # release to lock from the precharge
-# VCTL presets: the vco bench's VCTL for 400 kHz by process, its K_F, and the ratio of the
-# tt lock to the ideal 1/(2 R C_SW) (lock bench, tt: 99.99 kHz at R*C_SW = 4.888 us).
-VCTL_400K = {"tt": 0.911, "ss": 1.100, "ff": 0.728}
-K_F = 7.3
-LOCK_TO_IDEAL = 0.977
-STILL_V = 5e-3             # most VCTL may move over WINDOW cycles in a lock
+T_RELEASE = 50e-9          # runs that start from the operating point in reset
+T_SETTLE = 600e-6          # release to lock from the precharge, slowest corner
 WINDOW = 5                 # cycles averaged for a locked frequency
+LOCK_DRIFT_PCT = 0.01      # lock test: last window against the one before
+VREF_ERROR_PCT = 1.0       # V_REF after release against I_REF*R(code)
+EDGES_PER_CYCLE = 4
 PARALLEL = 3
-T_STARTUP = 2.1e-3           # startup run, from the start of the ramp
-LOCK_STOP = T_RELEASE_PRESET + T_SETTLE + 1.7 * (WINDOW + 2) / TARGET_HZ
-VECTORS = ["v(clk)", "v(xdut.xcore.vctl)", "v(xdut.xcore.vh)", "i(vip)", "v(xdut.ckv)"]
+T_STARTUP = 2.1e-3         # startup run, from the start of the ramp
+STALL_HEADROOM = 0.5       # V_H at the IC branch's compliance, about VDD - 0.5 V
+STALL_SETTLE = 1e-3        # settling and lock test on top of the slew
+LOCK_STOP = T_RELEASE + T_SETTLE + (2 * WINDOW + 2) / 60e3
+VECTORS = ["v(clk)", "v(xdut.xcore.vctl)", "v(xdut.xcore.vh)", "v(xdut.xcore.vref)", "i(vip)",
+           "v(xdut.ckv)", "i(vpin)"]
 
 
 def csw_cap_line(text):
@@ -95,41 +97,74 @@ def rref():
 
 
 
+def r_at(ohms, over_temp, corner_temp, code, temp):
+    """R_REF of a code at another temperature, scaled by the default code's curve."""
+    if temp is None or temp == corner_temp:
+        return ohms[code]
+    fit = np.polyfit(TC_TEMPS, over_temp, 2)
+    return ohms[code] * np.polyval(fit, temp) / np.polyval(fit, corner_temp)
+
+
 class Loop:
-    """Locked runs of the whole oscillator, one ngspice run each."""
+    """Runs of the whole oscillator, one ngspice run each, every one checked for lock."""
 
-    def __init__(self, run, ohms=None):
+    def __init__(self, run, ladder_values=None, sequencer="event", probes=(), edit=None):
         self.run = run
-        self.ohms = ohms
-        self.edit = None
-        self.probes = []
-        self.c_sw = None if ohms is None else capacitance(run, csw_cap_line(run.netlist))
+        self.ohms, self.over_temp = ladder_values if ladder_values is not None else ladder(run)
+        self.sequencer = sequencer
+        self.probes = list(probes)
+        self.edit = edit
+        self.traces = []
 
-    def simulate(self, label, t_stop, code=DEFAULT_CODE, temp=None, preset=True, vdd=None, **params):
-        """A run from the 10 us supply ramp with the pin table's reset, or, with a
-        preset, from the operating point in reset with V_H at V_REF of the code."""
+    def r_ref(self, code, temp=None):
+        return r_at(self.ohms, self.over_temp, self.run.temp, code, temp)
+
+    def template(self, text):
+        if self.edit:
+            text = self.edit(text)
+        if self.sequencer == "event":
+            process = os.environ.get("SIGNOFF_PROCESS", "tt")
+            start = text.index(".subckt seq ")
+            end = text.index(".ends seq", start) + len(".ends seq")
+            event = sequencer.subcircuit(process, self.run.temp, self.run.vdd)
+            text = text[:start] + event + text[end:]
+        else:
+            # The kit's flops keep their state only under a tight truncation check.
+            text = text.replace(".option method=gear", ".option method=gear trtol=0.2")
+        return text
+
+    def simulate(self, label, t_stop, code=DEFAULT_CODE, temp=None, start="reset", vdd=None,
+                 v_high=None, **params):
+        """A run from reset (the operating point with RST_N low, released after 50 ns), from
+        the 10 us supply ramp with the pin table's reset ("ramp"), or from the worst state
+        with RST_N high, VCTL at VSS and V_H at v_high ("stall")."""
         params = {"code": code, "code_after": params.pop("code_after", code), **params}
         if vdd is not None:
             params["vdd"] = vdd
         supply = float(params.get("vdd", self.run.vdd))
+        i_ref = float(params.get("iref", IR_A))
+        v_ref = i_ref * self.r_ref(code, temp)
         extra = []
-        if preset:
-            if self.ohms is None:
-                raise ValueError("a preset needs the ladder")
-            params.update(v_start=supply, t_release=T_RELEASE_PRESET)
-            v_ref = float(params.get("iref", IR_A)) * self.ohms[code]
-            # V_REF too, since the operating point can land on a false solution of
-            # the res_xhigh_po body (V_REF at -0.55 V was seen at tt).
+        # V_REF is pinned, because res_xhigh_po's body has a false solution far above VDD.
+        if start == "ramp":
+            params.update(v_start=0, t_release=T_RAMP + T_POR)
+            extra.append(".ic v(xdut.xcore.vref)=0")
+            release = T_RAMP + T_POR
+        elif start in ("reset", "stall"):
+            params.update(v_start=supply, t_release=T_RELEASE)
             extra.append(f".ic v(xdut.xcore.vref)={v_ref:.4f}")
-            extra.append(f".ic v(xdut.xcore.vh)={v_ref:.4f}")
-            # VCTL from the VCO's curve at the frequency the code should give. The
-            # release comes 50 ns after the operating point, before the replica
-            # can pull it away.
-            extra.append(f".ic v(xdut.xcore.vctl)={self.vctl_preset(code):.4f}")
+            release = T_RELEASE
+            if start == "stall":
+                params["rst_high"] = 1
+                extra.append(".ic v(xdut.xcore.vctl)=0")
+                extra.append(f".ic v(xdut.xcore.vh)={v_high:.4f}")
+                release = 0.0
+            else:
+                extra.append(f".ic v(xdut.xcore.vh)={v_ref:.4f}")
             # The ring's symmetric operating point does not start by itself.
             extra.append(".ic v(xdut.xcore.xvco.a1)=0")
         else:
-            params.update(v_start=0, t_release=T_RAMP + T_POR)
+            raise ValueError(f"unknown start {start}")
         control = ["set num_threads=1"]
         if temp is not None:
             control.append(f"option temp = {temp:g}")
@@ -137,18 +172,14 @@ class Loop:
         control += [f"save {' '.join(vectors)}",
                     f"tran {T_STEP:g} {t_stop:g}",
                     f"wrdata {label}.data {' '.join(vectors)}"]
-        deck = self.run.deck("benches/loop.sp", params, control=control, extra=extra, edit=self.edit)
+        deck = self.run.deck("benches/loop.sp", params, control=control, extra=extra, edit=self.template)
         self.run.simulate(deck, label)
         time, values = read_wrdata(self.run.data(f"{label}.data"))
-        trace = Trace(time, values[1], values[3], values[5], values[7], supply, params["t_release"])
-        trace.ckv_edges = rising_edges(time, values[9], supply / 2)
-        trace.probes = {probe: values[11 + 2 * k] for k, probe in enumerate(self.probes)}
+        trace = Trace(label, time, {name: values[1 + 2 * k] for k, name in enumerate(vectors)},
+                      supply, release, self.r_ref(code, temp), self.r_ref(params["code_after"], temp),
+                      float(params.get("t_step", 1)))
+        self.traces.append(trace)
         return trace
-
-    def vctl_preset(self, code):
-        expected = LOCK_TO_IDEAL / (2 * self.ohms[code] * self.c_sw)
-        process = os.environ.get("SIGNOFF_PROCESS", "tt")
-        return VCTL_400K[process] + np.log(4 * expected / 400e3) / K_F
 
     def many(self, jobs):
         """Run (label, t_stop, kwargs) jobs side by side."""
@@ -157,102 +188,157 @@ class Loop:
             return [future.result() for future in futures]
 
     def locked(self, label, **kwargs):
-        return self.simulate(label, LOCK_STOP, **kwargs)
+        trace = self.simulate(label, LOCK_STOP, **kwargs)
+        trace.lock_test()
+        return trace
+
+    def report(self):
+        """Pull-in, drift and V_REF of every run, then the cost."""
+        for trace in self.traces:
+            trace.show()
+        show("vref_error_pct", max(abs(trace.vref_error_pct()) for trace in self.traces))
+        show("cpu_s", self.run.cpu_seconds, 3)
+        simulated = sum(trace.time[-1] for trace in self.traces)
+        show("cpu_s_per_ms", self.run.cpu_seconds / (simulated * 1e3), 3)
 
 
 class Trace:
-    def __init__(self, time, clk, vctl, vh, current, vdd, release):
-        self.time, self.clk, self.vctl, self.vh, self.current = time, clk, vctl, vh, current
+    def __init__(self, label, time, vectors, vdd, release, r_ref, r_ref_after, t_step):
+        self.label = label
+        self.time = time
+        self.vectors = vectors
+        self.clk = vectors["v(clk)"]
+        self.vctl = vectors["v(xdut.xcore.vctl)"]
+        self.vh = vectors["v(xdut.xcore.vh)"]
+        self.vref = vectors["v(xdut.xcore.vref)"]
+        self.current = vectors["i(vip)"]
         self.vdd = vdd
         self.release = release
-        self.edges = rising_edges(time, clk, vdd / 2)
-        self.freqs = cycle_frequencies(time, clk, vdd / 2)
+        self.r_ref, self.r_ref_after, self.t_step = r_ref, r_ref_after, t_step
+        self.pin = vectors["i(vpin)"]
+        self.edges = rising_edges(time, self.clk, vdd / 2)
+        self.freqs = cycle_frequencies(time, self.clk, vdd / 2)
+        self.ckv_edges = rising_edges(time, vectors["v(xdut.ckv)"], vdd / 2)
+        self.checked = None
 
     def frequency(self, cycles=WINDOW, end=None):
         """Mean frequency of the last whole cycles before `end`."""
         edges = self.edges if end is None else self.edges[self.edges <= end]
         if len(edges) < cycles + 1:
-            raise RuntimeError(f"{len(edges) - 1} CLK cycles, need {cycles}")
+            raise RuntimeError(f"{self.label}: {len(edges) - 1} CLK cycles, need {cycles}")
         return cycles / (edges[-1] - edges[-1 - cycles])
 
-    def drift_pct(self):
-        now = self.frequency()
-        before = self.frequency(end=self.edges[-1 - WINDOW])
+    def drift_pct(self, end=None):
+        edges = self.edges if end is None else self.edges[self.edges <= end]
+        now = self.frequency(end=edges[-1])
+        before = self.frequency(end=edges[-1 - WINDOW])
         return (now - before) / now * 100
 
-    def check_still(self, cycles=WINDOW, limit=STILL_V):
-        """A steady CLK is no lock while VCTL is still moving (a loop that slides to the VCO's floor)."""
-        start = self.edges[-1 - cycles]
-        moved = abs(self.vctl[-1] - self.at(self.vctl, start))
-        if moved > limit:
-            raise RuntimeError(f"not locked: VCTL moved {moved * 1e3:.1f} mV over the last {cycles} cycles")
+    def ckv_counts(self, start, stop):
+        """CKV rising edges in each CLK cycle between two CLK edges."""
+        edges = self.edges[(self.edges >= start) & (self.edges <= stop)]
+        return [int(np.count_nonzero((self.ckv_edges > a) & (self.ckv_edges <= b)))
+                for a, b in zip(edges[:-1], edges[1:])]
 
-    def ckv_per_clk(self, cycles=WINDOW):
-        """VCO edges per CLK cycle over the last cycles; the counter makes it exactly 4."""
-        start, stop = self.edges[-1 - cycles], self.edges[-1]
-        inside = (self.ckv_edges > start) & (self.ckv_edges <= stop)
-        return np.count_nonzero(inside) / cycles
+    def lock_test(self, end=None):
+        """The last five cycles before `end` within 0.01 % of the five before, with four VCO
+        edges in each of the ten; otherwise the run gives no figure."""
+        edges = self.edges if end is None else self.edges[self.edges <= end]
+        edges = edges[edges > self.release]
+        if len(edges) < 2 * WINDOW + 1:
+            raise RuntimeError(f"{self.label}: not locked, {max(len(edges) - 1, 0)} CLK cycles after release")
+        counts = self.ckv_counts(edges[-1 - 2 * WINDOW], edges[-1])
+        drift = self.drift_pct(end=edges[-1])
+        last = self.frequency(end=edges[-1])
+        if abs(drift) > LOCK_DRIFT_PCT or any(count != EDGES_PER_CYCLE for count in counts):
+            raise RuntimeError(f"{self.label}: not locked, last {last / 1e3:.4f} kHz, drift "
+                               f"{drift:.4f} %, CKV edges per CLK cycle {counts}")
+        error = self.vref_error_pct(edges[-1])
+        if abs(error) > VREF_ERROR_PCT:
+            raise RuntimeError(f"{self.label}: V_REF {self.at(self.vref, edges[-1]):.4f} V against "
+                               f"I_REF*R(code) {self.expected_vref(edges[-1]):.4f} V ({error:.2f} %), "
+                               "a false solution")
+        self.checked = edges[-1]
+        return last
+
+    def vref_error_pct(self, when=None):
+        when = self.time[-1] if when is None else when
+        expected = self.expected_vref(when)
+        return (self.at(self.vref, when) - expected) / expected * 100
+
+    def expected_vref(self, when):
+        """I_REF as the pin carries it times R(code) from the rref bench at the corner."""
+        return self.at(self.pin, when) * (self.r_ref if when < self.t_step else self.r_ref_after)
+
+    def pull_in_pct(self):
+        """First whole CLK cycle after release against the locked frequency."""
+        first = self.freqs[self.edges[:-1] >= self.release][0]
+        final = self.frequency(end=self.checked)
+        return (first - final) / final * 100
+
+    def show(self):
+        if self.checked is None:
+            raise RuntimeError(f"{self.label}: figures asked of a run without a lock test")
+        show(f"{self.label}_pull_in_pct", self.pull_in_pct(), 4)
+        show(f"{self.label}_drift_pct", self.drift_pct(end=self.checked), 3)
+        show(f"{self.label}_vref_error_pct", self.vref_error_pct(self.checked), 3)
 
     def at(self, trace, when):
         return float(np.interp(when, self.time, trace))
 
-    def mean_current(self, cycles=WINDOW, values=None):
-        """Mean over the last whole CLK cycles, of the IP's supply current by default."""
-        values = self.current if values is None else values
-        start, stop = self.edges[-1 - cycles], self.edges[-1]
+    def mean(self, values, cycles=WINDOW, end=None):
+        """Mean over the last whole CLK cycles before `end`."""
+        edges = self.edges if end is None else self.edges[self.edges <= end]
+        start, stop = edges[-1 - cycles], edges[-1]
         inside = (self.time >= start) & (self.time <= stop)
         return np.trapezoid(values[inside], self.time[inside]) / (self.time[inside][-1] - self.time[inside][0])
 
 
 def lock():
     run = Run("lock")
-    trace = Loop(run).simulate("lock", T_RAMP + T_POR + T_SETTLE + (2 * WINDOW + 2) / TARGET_HZ, preset=False)
-    show("freq_khz", trace.frequency() / 1e3)
-    show("drift_pct", trace.drift_pct())
-    show("vctl_v", trace.vctl[-1])
-    show("vh_v", trace.vh[-1])
+    loop = Loop(run)
+    trace = loop.simulate("lock", T_RAMP + T_POR + T_SETTLE + (2 * WINDOW + 2) / TARGET_HZ, start="ramp")
+    show("freq_khz", trace.lock_test() / 1e3)
+    show("vctl_v", trace.at(trace.vctl, trace.checked))
+    show("vh_v", trace.at(trace.vh, trace.checked))
     show("vctl_release_v", trace.at(trace.vctl, trace.release))
-    show("ckv_per_clk", trace.ckv_per_clk())
-    show("cpu_s", run.cpu_seconds, 3)
-    show("cpu_s_per_ms", run.cpu_seconds / (trace.time[-1] * 1e3), 3)
+    loop.report()
 
 
 def power():
-    """Supply power while locked, and the share of each block through 0 V sources."""
+    """Supply power while locked, with the transistor sequencer, and each block's share."""
     run = Run("power")
-    ohms, _ = ladder(run)
+    ladder_values = ladder(run)
     split, core_sources = netlist.split_supply(run.netlist, "core")
     run.use_netlist(split, "power_split.spice")
     _, top_sources = netlist.split_supply((netlist.ROOT / "spice" / "eldtick.spice").read_text(), "eldtick")
-
-    loop = Loop(run, ohms)
-    loop.edit = lambda text: netlist.split_supply(text, "eldtick")[0]
-    loop.probes = ([f"i(v.xdut.xcore.{name})" for name in core_sources]
-                   + [f"i(v.xdut.{name})" for name in top_sources if name != "vsplit_xcore"])
+    probes = ([f"i(v.xdut.xcore.{name})" for name in core_sources]
+              + [f"i(v.xdut.{name})" for name in top_sources if name != "vsplit_xcore"])
+    loop = Loop(run, ladder_values, sequencer="transistor", probes=probes,
+                edit=lambda text: netlist.split_supply(text, "eldtick")[0])
     trace = loop.locked("power")
 
-    current = trace.mean_current()
+    current = trace.mean(trace.current)
     show("uw", current * trace.vdd * 1e6)
     show("i_na", current * 1e9)
-    for probe, values in trace.probes.items():
+    for probe in probes:
         block = probe.split(".")[-1].removesuffix(")").removeprefix("vsplit_x")
-        show(f"i_{block}_na", trace.mean_current(values=values) * 1e9)
+        show(f"i_{block}_na", trace.mean(trace.vectors[probe]) * 1e9)
     show("freq_khz", trace.frequency() / 1e3)
-    show("cpu_s", run.cpu_seconds, 3)
+    show("ckv_per_clk_min", min(trace.ckv_counts(trace.edges[-1 - 2 * WINDOW], trace.edges[-1])))
+    loop.report()
 
 
 def iref():
     run = Run("iref")
-    ohms, _ = ladder(run)
-    loop = Loop(run, ohms)
-    traces = loop.many([(f"iref{na}", LOCK_STOP,
-                         {"iref": na * 1e-9}) for na in (90, 100, 110)])
-    low, mid, high = (trace.frequency() for trace in traces)
+    loop = Loop(run)
+    traces = loop.many([(f"iref{na}", LOCK_STOP, {"iref": na * 1e-9}) for na in (90, 100, 110)])
+    low, mid, high = (trace.lock_test() for trace in traces)
     show("f90_khz", low / 1e3)
     show("f100_khz", mid / 1e3)
     show("f110_khz", high / 1e3)
     show("pull_pct", max(abs(low - mid), abs(high - mid)) / mid * 100)
-    show("cpu_s", run.cpu_seconds, 3)
+    loop.report()
 
 
 def predict(ohms, frequency, code=DEFAULT_CODE):
@@ -260,113 +346,196 @@ def predict(ohms, frequency, code=DEFAULT_CODE):
     return int(np.argmin(np.abs(ohms - ohms[code] * frequency / TARGET_HZ)))
 
 
-def search(loop, ohms, temp=None):
+def search(loop, temp=None):
     """Trim search: the default code, the code R(code) predicts, and its neighbours."""
     first = loop.locked("code38", temp=temp).frequency()
-    predicted = predict(ohms, first)
+    predicted = predict(loop.ohms, first)
     codes = sorted({min(max(c, 0), CODES - 1) for c in (predicted - 1, predicted, predicted + 1)} - {DEFAULT_CODE})
     traces = loop.many([(f"code{c}", LOCK_STOP, {"code": c, "temp": temp}) for c in codes])
     tried = {DEFAULT_CODE: first}
-    tried.update({c: trace.frequency() for c, trace in zip(codes, traces)})
+    tried.update({c: trace.lock_test() for c, trace in zip(codes, traces)})
     best = min(tried, key=lambda c: abs(tried[c] - TARGET_HZ))
-    return best, tried, predicted
+
+    # A loop that does nothing sits at the precharge whatever the code, so the
+    # outer codes must move F as R_REF says.
+    low, high = min(tried), max(tried)
+    response = np.log(tried[high] / tried[low]) / np.log(loop.ohms[low] / loop.ohms[high])
+    check(f"{loop.run.name}.code_response", 0.75 < response < 1.25,
+          f"F moved {response:.3f} times as R_REF from code {low} to {high}")
+    return best, tried, predicted, response
 
 
 def trim():
     run = Run("trim")
-    ohms, _ = ladder(run)
-    best, tried, predicted = search(Loop(run, ohms), ohms, temp=27.0)
+    loop = Loop(run)
+    best, tried, predicted, response = search(loop, temp=27.0)
     for k, code in enumerate(sorted(tried)):
         show(f"code_tried{k}", code)
         show(f"f_tried{k}_khz", tried[code] / 1e3)
     show("f_default_khz", tried[DEFAULT_CODE] / 1e3)
     show("code_predicted", predicted)
+    show("code_response", response, 4)
     show("code", best)
     show("freq_khz", tried[best] / 1e3)
     show("error_pct", abs(tried[best] - TARGET_HZ) / TARGET_HZ * 100)
-    show("cpu_s", run.cpu_seconds, 3)
+    loop.report()
 
 
 def tc():
     run = Run("tc")
-    ohms, _ = ladder(run)
-    loop = Loop(run, ohms)
-    code = predict(ohms, loop.locked("code38", temp=27.0).frequency())
+    loop = Loop(run)
+    code = predict(loop.ohms, loop.locked("code38", temp=27.0).frequency())
     traces = loop.many([(f"temp{k}", LOCK_STOP, {"code": code, "temp": temp})
                         for k, temp in enumerate(TC_TEMPS)])
-    freqs = [trace.frequency() for trace in traces]
+    freqs = [trace.lock_test() for trace in traces]
     for k, (temp, freq) in enumerate(zip(TC_TEMPS, freqs)):
         show(f"temp{k}_c", temp)
         show(f"f{k}_khz", freq / 1e3)
     show("code", code)
     show("box_ppm", box_tc_ppm(TC_TEMPS, freqs))
-    show("cpu_s", run.cpu_seconds, 3)
+    loop.report()
 
 
 def line():
     run = Run("line")
-    ohms, _ = ladder(run)
-    loop = Loop(run, ohms)
-    low, high = loop.many([(f"vdd{k}", LOCK_STOP,
-                            {"vdd": v}) for k, v in enumerate((1.62, 1.98))])
-    f_low, f_high = low.frequency(), high.frequency()
+    loop = Loop(run)
+    low, high = loop.many([(f"vdd{k}", LOCK_STOP, {"vdd": v}) for k, v in enumerate((1.62, 1.98))])
+    f_low, f_high = low.lock_test(), high.lock_test()
     show("f162_khz", f_low / 1e3)
     show("f198_khz", f_high / 1e3)
     show("pct_per_v", abs(f_high - f_low) / ((f_high + f_low) / 2) / 0.36 * 100)
-    show("cpu_s", run.cpu_seconds, 3)
+    loop.report()
 
 
 def ripple():
     run = Run("ripple")
-    ohms, _ = ladder(run)
-    t_square = T_RELEASE_PRESET + T_SETTLE + 22 / TARGET_HZ
+    loop = Loop(run)
+    t_square = LOCK_STOP
     # 20 cycles after the square at down to 60 kHz, the slowest code at ss_cold
-    trace = Loop(run, ohms).simulate("ripple", t_square + 36 / TARGET_HZ, vsq=0.05, t_sq=t_square)
+    trace = loop.simulate("ripple", t_square + 22 / 60e3, vsq=0.05, t_sq=t_square)
+    trace.lock_test(end=t_square)
     start = trace.edges[trace.edges <= t_square][-1]
     after = trace.edges[trace.edges >= start]
     if len(after) < 21:
         raise RuntimeError(f"{len(after) - 1} cycles after the square starts, need 20")
+    counts = trace.ckv_counts(after[0], after[20])
+    if any(count != EDGES_PER_CYCLE for count in counts):
+        raise RuntimeError(f"ripple: CKV edges per CLK cycle under the square {counts}")
     before = trace.frequency(cycles=20, end=start)
     during = 20 / (after[20] - after[0])
     show("f_before_khz", before / 1e3)
     show("f_after_khz", during / 1e3)
     show("shift_pct", abs(during - before) / before * 100)
-    show("cpu_s", run.cpu_seconds, 3)
+    loop.report()
 
 
 def startup():
     run = Run("startup")
-    t_stop = T_STARTUP
-    trace = Loop(run).simulate("startup", t_stop, preset=False)
-    final = trace.frequency()
-    trace.check_still()
+    loop = Loop(run)
+    trace = loop.simulate("startup", T_STARTUP, start="ramp")
+    final = trace.lock_test()
     when = lock_time(trace.edges[1:], trace.freqs, final, 0.01, hold=WINDOW)
     show("lock_ms", when * 1e3)
     show("final_khz", final / 1e3)
     show("vctl_release_v", trace.at(trace.vctl, trace.release))
     show("vctl_lock_v", trace.at(trace.vctl, when))
-    show("cpu_s", run.cpu_seconds, 3)
+    loop.report()
 
 
 def step():
     run = Run("step")
-    ohms, _ = ladder(run)
-    t_step = T_RELEASE_PRESET + T_SETTLE
+    loop = Loop(run)
+    t_step = LOCK_STOP
     after = DEFAULT_CODE + 4
-    trace = Loop(run, ohms).simulate("step", t_step + 40 / TARGET_HZ, code_after=after, t_step=t_step)
-    before = trace.frequency(end=t_step)
-    final = trace.frequency()
+    trace = loop.simulate("step", t_step + 40 / TARGET_HZ, code_after=after, t_step=t_step)
+    before = trace.lock_test(end=t_step)
+    final = trace.lock_test()
     later = trace.freqs[trace.edges[1:] > t_step]
     direction = np.sign(final - before)
     overshoot = max(0.0, float(np.max((later - final) * direction)))
     show("f_before_khz", before / 1e3)
     show("f_after_khz", final / 1e3)
     show("overshoot_pct", overshoot / abs(final - before) * 100)
-    show("cpu_s", run.cpu_seconds, 3)
+    loop.report()
+
+def ota_path(loop, v_high, v_top):
+    """The OTA's output current into VCTL, held by a source from VSS to v_top, with V_H at
+    v_high and RST_N high, and the precharge VCTL of a run in reset."""
+    points = np.linspace(0.0, v_top, 21)
+    control = ["set num_threads=1",
+               f"dc vhold_vctl 0 {v_top:.4f} {points[1]:.5f}",
+               "wrdata ota_path.data i(vhold_vctl)"]
+    extra = [f"vhold_vh xdut.xcore.vh 0 {v_high:.4f}", "vhold_vctl xdut.xcore.vctl 0 0",
+             f".ic v(xdut.xcore.vref)={IR_A * loop.r_ref(DEFAULT_CODE):.4f}"]
+    params = {"code": DEFAULT_CODE, "code_after": DEFAULT_CODE, "v_start": loop.run.vdd,
+              "t_release": T_RELEASE, "rst_high": 1}
+    loop.run.simulate(loop.run.deck("benches/loop.sp", params, control=control, extra=extra,
+                                    edit=loop.template), "ota_path")
+    volts, values = read_wrdata(loop.run.data("ota_path.data"))
+    current = values[1]
+    if not np.allclose(volts, points, atol=1e-4):
+        raise RuntimeError("ota_path: the sweep points differ from those asked")
+
+    control = ["set num_threads=1", "op", "let precharge = v(xdut.xcore.vctl)",
+               'echo "precharge_v = $&precharge"']
+    extra = [f".ic v(xdut.xcore.vref)={IR_A * loop.r_ref(DEFAULT_CODE):.4f}"]
+    params.update(rst_high=0)
+    precharge, = need(loop.run.simulate(loop.run.deck("benches/loop.sp", params, control=control,
+                                                      extra=extra, edit=loop.template), "precharge"),
+                      "precharge_v")
+    return volts, current, precharge
+
+
+def slew_seconds(volts, current, c_out, v_lock):
+    """C_OUT times the integral of dV/I from VSS to v_lock."""
+    inside = volts <= v_lock
+    grid = np.append(volts[inside], v_lock)
+    amps = np.interp(grid, volts, current)
+    if np.any(amps <= 0):
+        raise RuntimeError(f"the OTA sinks current at V_H high on the way up: {amps.min() * 1e9:.3f} nA")
+    return c_out * np.trapezoid(1 / amps, grid)
+
+
+def cout_line(text):
+    """C_OUT of the amp block, as a device line on node plate."""
+    for words in netlist.subcircuits(text).get("amp", []):
+        if "cap_mim_m3_1" in " ".join(words) and words[1].lower() == "vctl":
+            return " ".join(["xcap", "plate", "0"] + words[3:])
+    raise RuntimeError("no cap_mim_m3_1 on node VCTL in subcircuit amp")
+
+
+def stall():
+    """From the worst state, VCTL at VSS, V_H high and RST_N high: the OTA slews C_OUT from
+    VSS, so the bound is the slew time V_lock*C_OUT/I_max plus 1 ms."""
+    run = Run("stall")
+    loop = Loop(run)
+    v_high = run.vdd - STALL_HEADROOM
+    c_out = capacitance(run, cout_line(run.netlist))
+    volts, current, precharge = ota_path(loop, v_high, run.vdd - 0.3)
+    expected = slew_seconds(volts, current, c_out, precharge) + STALL_SETTLE
+    trace = loop.simulate("stall", expected * 1.4 + (2 * WINDOW + 2) / 60e3, start="stall", v_high=v_high)
+    final = trace.lock_test()
+    when = lock_time(trace.edges[1:], trace.freqs, final, 0.01, hold=WINDOW)
+    v_lock = trace.at(trace.vctl, trace.checked)
+    slew = slew_seconds(volts, current, c_out, v_lock)
+    i_max = v_lock * c_out / slew
+    bound = slew + STALL_SETTLE
+    show("lock_ms", when * 1e3)
+    show("final_khz", final / 1e3)
+    show("v_lock_v", v_lock)
+    show("c_out_pf", c_out * 1e12)
+    show("i_max_na", i_max * 1e9)
+    show("slew_ms", slew * 1e3)
+    show("bound_ms", bound * 1e3)
+    show("margin_ms", (bound - when) * 1e3)
+    show("precharge_v", precharge)
+    check("stall.bound", when <= bound, f"locked at {when * 1e3:.3f} ms against {bound * 1e3:.3f} ms")
+    loop.report()
 
 
 BENCHES = {"rref": rref, "lock": lock, "power": power, "iref": iref, "trim": trim, "tc": tc,
-           "line": line, "ripple": ripple, "startup": startup, "step": step}
+           "line": line, "ripple": ripple, "startup": startup, "step": step,
+           "stall": stall}
 
 
 def main(argv):
