@@ -234,6 +234,70 @@ echo "edges_per_clkq = $&edges_per_clkq"
 let ckv_edges = mean(((hi[1,n-1] - hi[0,n-2]) gt 0.5)*(time[1,n-1] ge tfirst - 1n)*(time[1,n-1] le tlast + 1n))*(n-1)
 let f400 = (ckv_edges-1)/(tlast-tfirst)/1e3
 echo "f_lock_khz = $&f400"
+
+* CKV edges at a 0.05 ns step
+* The run is repeated with a breakpoint every 0.05 ns for 25 ns either side of
+* five CKV edges (two periods) found in the run above. Up to the first window it
+* is the same run, so the edges fall inside their windows, and only about 5000
+* fine points are added. The breakpoints are appended to the reset source's PWL,
+* which holds VDD there, so the netlist and the runs above stay as they were.
+let vlh = vl_v/2
+set vlh = $&vlh
+let vmid = $vddnum/2
+set vmid = $&vmid
+meas tran edge_rise when v(ckv)=$vmid rise=1 from=$tskip
+meas tran edge_fall when v(ckv)=$vmid fall=1 from=$&edge_rise
+meas tran edge_next when v(ckv)=$vmid rise=1 from=$&edge_fall
+let vco_period = edge_next - edge_rise
+let first = edge_rise - 25n
+let last = first + 2*vco_period
+let tend = last + 50n
+let third = edge_rise + 2*vco_period
+set first = $&first
+set last = $&last
+set tend = $&tend
+set third = $&third
+reset
+let held = @vrst[pwl]
+let point = vector(10016) - 6
+let pair = floor(point/2)
+let window = floor(pair/1001)
+let rising = 1 - (window - 2*floor(window/2))
+let start = rising*edge_rise + (1 - rising)*edge_fall + floor(window/2)*vco_period - 25n
+let odd = point - 2*pair
+let corners = (1 - odd)*(start + (pair - window*1001)*50p) + odd*held[5]
+foreach k 0 1 2 3 4 5
+  let corners[$k] = held[$k]
+end
+alter @vrst[pwl] = corners
+save v(ckv) v(xvco.a1)
+tran 20n $tend
+let v10 = 0.1*$vddnum
+let v90 = 0.9*$vddnum
+meas tran t_ckv_rise trig v(ckv) val=$&v10 rise=1 td=$first targ v(ckv) val=$&v90 rise=1 td=$first
+meas tran t_ckv_fall trig v(ckv) val=$&v90 fall=1 td=$first targ v(ckv) val=$&v10 fall=1 td=$first
+meas tran edge_third when v(ckv)=$vmid rise=3 from=$first
+let ckv_rise_ns = t_ckv_rise*1e9
+let ckv_fall_ns = t_ckv_fall*1e9
+echo "ckv_rise_ns = $&ckv_rise_ns"
+echo "ckv_fall_ns = $&ckv_fall_ns"
+
+* crossings of VDD/2 over the two periods, counted on the ring
+let hi = v(ckv) gt $vmid
+let ring = v(xvco.a1) gt $vlh
+let n = length(hi)
+let inside = (time[1,n-1] ge $first)*(time[1,n-1] lt $last)
+let crossings = mean(abs(hi[1,n-1] - hi[0,n-2])*inside)*(n-1)
+let periods = mean(((ring[1,n-1] - ring[0,n-2]) gt 0.5)*inside)*(n-1)
+let ckv_crossings_per_period = crossings/periods
+echo "ckv_crossings_per_period = $&ckv_crossings_per_period"
+
+* step proof: longest step while CKV moves, and the edge shift from the first run
+let moving = (abs(v(ckv)[1,n-1] - $vmid) lt 0.45*$vddnum)*inside
+let edge_step_ns = vecmax((time[1,n-1] - time[0,n-2])*moving)*1e9
+let edge_shift_ns = (edge_third - $third)*1e9
+echo "edge_step_ns = $&edge_step_ns"
+echo "edge_shift_ns = $&edge_shift_ns"
 rusage totcputime
 .endc
 .end

@@ -173,3 +173,78 @@ First cut
        2 nA tap after release.
      - ``mirror`` (steering), ``csw`` (IC node load), ``amp`` (replica node after
        release)
+
+Locked first cut
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - The kit's flops change state with no clock edge when ngspice steps long. The
+       setting that counted at tt (Gear, trtol 0.2, 20 ns step) miscounted 2 of 18
+       CLK cycles at ff_hot with 90 nA, at 320 CPU-s per simulated ms.
+     - iref, supply_square and step at ff_hot read miscounts
+     - Whole-loop runs use the synthesised gates in XSPICE behind bridges at VDD/2,
+       with delays from the hd Liberty nearest the corner.
+     - ``counter`` at every corner (PWL clock, 0.05 ns step, miscounts, CLK low in
+       reset, shortest pulse, phase gaps); the lock test of every loop run counts
+       four CKV edges in each of its ten cycles; ``power`` keeps the transistor
+       sequencer at tt
+   * - 25
+     - Figures were printed from runs that had not locked. tc at ss_cold gave
+       8900 ppm/°C from runs started at a typed VCTL preset and still falling.
+     - every loop figure away from 27 °C
+     - Every run starts from the operating point in reset, so VCTL starts at the
+       precharge, and no VCTL table is typed in. A figure is taken only after the
+       lock test (last five cycles within 0.01 % of the five before).
+     - every loop bench prints each run's pull-in and drift and exits non-zero on a
+       run that fails the lock test
+   * - 26
+     - A preset start can't tell a lock from a held VCTL, so a loop that does
+       nothing could meet trimmed_frequency.
+     - trimmed_frequency
+     - Fix of 25. The trim search also checks that F follows 1/R_REF across the
+       codes it tries.
+     - ``trim`` prints ``code_response``; the held-open run is recorded in
+       doc/notes/trim-dead-loop.md
+   * - 27
+     - Starts from the supply ramp land on a false solution of res_xhigh_po's body
+       (V_REF at 2.29 V at ss_cold), and the OTA then runs VCTL to VSS.
+     - decides startup at ss_cold
+     - Every run pins V_REF at its start (0 V in a ramp start, I_REF·R(code) from
+       reset) and checks it after release.
+     - every loop bench prints ``vref_error_pct`` and fails beyond 1 %; ``amp``
+       prints ``sign_faults`` over V_H from VSS to the IC compliance; ``stall``
+   * - 28
+     - tc at tt was printed as 86.9 ppm/°C against R_REF's own 40.9, from runs not
+       shown locked.
+     - steers the TC design
+     - tc only from locked runs; each budget share's TC measured at block level.
+     - ``tc`` at every corner; measured TC column in doc/budget.rst
+   * - 29
+     - CI took 46 minutes with two corners failing early.
+     - CI time
+     - Event-driven sequencer; CI budgeted from the measured cost.
+     - README: CPU-s per simulated ms at tt and the CI time
+   * - 30
+     - The crossings planned missed three of the specification's (fast and hot at
+       low supply, and both passives-against-transistors cases).
+     - a requirement left undone
+     - Block benches and one trim search at those crossings, in a configuration of
+       their own outside signoff/.
+     - ``make crossings``, doc/crossings.md
+   * - 31
+     - A start with VCTL at VSS and RST_N high has no precharge, so the OTA slews
+       C_OUT from VSS, which alone takes about 1.8 ms at ss_cold. A 2 ms bound on it
+       fails a sound circuit.
+     - a bench that fails a sound circuit
+     - The stall start must lock within its own slew time plus 1 ms; the 2 ms bound
+       stays with the startup row.
+     - ``stall`` at every corner prints ``lock_ms``, ``bound_ms`` and ``margin_ms``

@@ -196,7 +196,7 @@ class Loop:
         """Pull-in, drift and V_REF of every run, then the cost."""
         for trace in self.traces:
             trace.show()
-        show("vref_error_pct", max(abs(trace.vref_error_pct()) for trace in self.traces))
+        show("vref_error_pct", max(abs(trace.vref_error_pct(trace.checked)) for trace in self.traces))
         show("cpu_s", self.run.cpu_seconds, 3)
         simulated = sum(trace.time[-1] for trace in self.traces)
         show("cpu_s_per_ms", self.run.cpu_seconds / (simulated * 1e3), 3)
