@@ -23,10 +23,11 @@ test:
 signoff: all
 	signoff run signoff/eldtick.toml
 
-# what CI runs: unit tests, then every bench at every corner, then the open items
+# what CI runs: unit tests, then signoff run on every bench at every corner beside the
+# block benches and own checks, then the open items
 check: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/eldtick.toml
+	$(MAKE) --no-print-directory -j2 signoff blocks
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:
@@ -34,6 +35,10 @@ clean:
 
 include $(wildcard mk/*.mk)
 
-# block benches at the three corners; no row uses them, so signoff run skips them
+# Block benches, the transistor sequencer and the stall start at the three corners. No
+# row uses them, so signoff run skips them; a bench whose own check fails exits non-zero.
+BLOCK_BENCHES := mirror rref csw window amp vco counter stall
 blocks: all
-	signoff sim signoff/eldtick.toml mirror rref csw amp vco --corner tt,ss_cold,ff_hot -j 8 --out build/signoff/blocks | tee build/blocks.txt
+	mkdir -p build
+	signoff sim signoff/eldtick.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 8 \
+	  --out build/signoff/blocks > build/blocks.txt 2>&1; status=$$?; cat build/blocks.txt; exit $$status

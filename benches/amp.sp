@@ -50,14 +50,20 @@ set vdd_v = "$&supply"
 let replica_release_v = v(REPLICA)
 echo "replica_release_v = $&replica_release_v"
 
-* open-loop sweeps at three common-mode levels
+* open-loop sweeps at three common-mode levels, centred where the held output draws no current
 * The output range is where the local gain stays within 6 dB of its mid-range value.
 foreach tag 025 040 060
   let cmv = $tag/100
   set cm = "$&cmv"
   alter vvr dc = $cm
-  let lo = $cm - 4m
-  let hi = $cm + 4m
+  alter rhold 1
+  let lo = $cm - 40m
+  let hi = $cm + 40m
+  dc vvh $&lo $&hi 1m
+  meas dc vh_zero when i(vhold)=0
+  let lo = vh_zero - 4m
+  let hi = vh_zero + 4m
+  alter rhold 1e15
   dc vvh $&lo $&hi 5u
   let vo = v(VCTL)
   let av = deriv(vo)
@@ -132,6 +138,46 @@ echo "f2_v = $&f2_v"
 echo "d7_v = $&d7_v"
 echo "out_v = $&out_v"
 
+* output current sign over V_H from VSS to VDD, VCTL held at mid-rail
+* Points within 5 mV of V_REF are not judged, because there the offset sets the sign.
+set faults = 0
+foreach tag 025 040 060
+  let cmv = $tag/100
+  set cm = "$&cmv"
+  alter vvr dc = $cm
+  dc vvh 0 $vdd_v 4m
+  let error = v(vhs) - $cm
+  let judged = abs(error) gt 5m
+  let wrong = judged*(i(vhold)*error le 0)
+  let total = $faults + mean(wrong)*length(wrong)
+  set faults = "$&total"
+end
+echo "sign_faults = $faults"
+
+* slew current into C_OUT, output held across the lock region
+* The smallest maximum over VCTL = 0.7 to 1.1 V is printed in each direction.
+alter vvr dc = 0.4
+set up_min = 1
+set down_min = 1
+foreach hold 0.7 0.9 1.1
+  alter vhold dc = $hold
+  dc vvh 0 $vdd_v 10m
+  let up = vecmax(i(vhold))
+  let down = -vecmin(i(vhold))
+  if up < $up_min
+    set up_min = "$&up"
+  end
+  if down < $down_min
+    set down_min = "$&down"
+  end
+end
+let i_max_up_na = $up_min*1e9
+let i_max_down_na = $down_min*1e9
+echo "i_max_up_na = $&i_max_up_na"
+echo "i_max_down_na = $&i_max_down_na"
+alter vhold dc = $vmid
+alter vvh dc = $vh_bal
+
 * precharge in reset, 102 nA on REPLICA, VCTL from 0 V
 alter rhold 1e15
 alter vrst dc = 0
@@ -145,5 +191,34 @@ let replica_reset_v = v(REPLICA)[length(v(REPLICA)) - 1]
 echo "precharge_v = $&precharge_v"
 echo "precharge_settle_us = $&precharge_settle_us"
 echo "replica_reset_v = $&replica_reset_v"
+
+* offset over temperature, box share of F at V_REF = 0.4 V
+* The sweep ends the deck, so every figure above is at the corner's temperature.
+alter vrst dc = $vdd_v
+alter irep dc = 2n
+alter rhold 1
+alter vhold dc = $vmid
+option temp=-20
+dc vvh 0.36 0.44 0.5m
+meas dc vh_zero when i(vhold)=0
+let offset_cold_uv = (vh_zero - 0.4)*1e6
+set offset_cold_uv = "$&offset_cold_uv"
+option temp=27
+dc vvh 0.36 0.44 0.5m
+meas dc vh_zero when i(vhold)=0
+let offset_room_uv = (vh_zero - 0.4)*1e6
+set offset_room_uv = "$&offset_room_uv"
+option temp=85
+dc vvh 0.36 0.44 0.5m
+meas dc vh_zero when i(vhold)=0
+let offset_hot_uv = (vh_zero - 0.4)*1e6
+compose offsets values ($offset_cold_uv) ($offset_room_uv) ($&offset_hot_uv)
+let offset_cold_uv = $offset_cold_uv
+let offset_room_uv = $offset_room_uv
+let offset_tc_ppm = (vecmax(offsets) - vecmin(offsets))/0.4/105
+echo "offset_cold_uv = $&offset_cold_uv"
+echo "offset_room_uv = $&offset_room_uv"
+echo "offset_hot_uv = $&offset_hot_uv"
+echo "offset_tc_ppm = $&offset_tc_ppm"
 .endc
 .end

@@ -70,11 +70,14 @@ set fold0 = $&fold_na
 set floor0 = $&floor_na
 set rail0 = $&rail_na
 set replica0 = $&replica_na
+set ic0 = $&ic_na
 
 * IC/IR over both output voltages
 let r040 = i(vic)/i(vir)
 set r040 = $&r040
 echo "ratio_040 = $&r040"
+let ratio_error_ppm = (r040 - 1)*1e6
+echo "ratio_error_ppm = $&ratio_error_ppm"
 alter vir dc=0.1
 alter vic dc=0.1
 op
@@ -114,6 +117,15 @@ let dev = abs(i(vrep)*1e9/$replica0 - 1)*100
 let devmax = vecmax(dev)
 echo "replica_dev_pct = $&devmax"
 
+* IC compliance, where the leg falls to 1 % of its current at 0.4 V
+let supply = v(vdd)[0]
+set supply = "$&supply"
+dc vic 0.6 $&supply 10m
+let ic_leg = i(vic)
+let ic_floor = $ic0*1e-11
+meas dc ic_compliance_v when ic_leg=$&ic_floor fall=1
+alter vic dc=0.4
+
 * reset held low
 alter vrst dc=0
 op
@@ -133,5 +145,28 @@ meas tran ic_leg_max_v max v(xdut.d3) from=4u to=25u
 meas tran ic_leg_min_v min v(xdut.d3) from=4u to=25u
 meas tran replica_pulse_a avg i(vrep) from=10u to=14u
 meas tran ic_after_pulse_a avg i(vic) from=20u to=25u
+
+* IC/IR over temperature, box share of F
+* The sweep ends the deck, so every figure above is at the corner's temperature.
+alter vrst dc=$supply
+option temp=-20
+op
+let ratio_cold_ppm = (i(vic)/i(vir) - 1)*1e6
+set ratio_cold_ppm = "$&ratio_cold_ppm"
+option temp=27
+op
+let ratio_room_ppm = (i(vic)/i(vir) - 1)*1e6
+set ratio_room_ppm = "$&ratio_room_ppm"
+option temp=85
+op
+let ratio_hot_ppm = (i(vic)/i(vir) - 1)*1e6
+compose ratios values ($ratio_cold_ppm) ($ratio_room_ppm) ($&ratio_hot_ppm)
+let ratio_tc_ppm = (vecmax(ratios) - vecmin(ratios))/105
+let ratio_cold_ppm = $ratio_cold_ppm
+let ratio_room_ppm = $ratio_room_ppm
+echo "ratio_cold_ppm = $&ratio_cold_ppm"
+echo "ratio_room_ppm = $&ratio_room_ppm"
+echo "ratio_hot_ppm = $&ratio_hot_ppm"
+echo "ratio_tc_ppm = $&ratio_tc_ppm"
 .endc
 .end

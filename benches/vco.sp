@@ -222,7 +222,11 @@ let hi = v(ckv) gt 0.9
 let ring = v(xvco.a1) gt vlh
 let q = v(clkq) gt 0.9
 let n = length(hi)
-let inside = (time[1,n-1] gt tq1) * (time[1,n-1] le tqn)
+* The window is shifted back half a CKV period so that each CLKQ rise and the CKV
+* rise that clocks it fall on the same side of its ends, whatever the time points.
+let ckv_all = mean(((hi[1,n-1] - hi[0,n-2]) gt 0.5)*(time[1,n-1] ge tfirst - 1n)*(time[1,n-1] le tlast + 1n))*(n-1)
+let half = (tlast - tfirst)/(ckv_all - 1)/2
+let inside = (time[1,n-1] gt tq1 - half) * (time[1,n-1] le tqn - half)
 let ckv_edges = mean(((hi[1,n-1] - hi[0,n-2]) gt 0.5)*inside)*(n-1)
 let ring_edges = mean(((ring[1,n-1] - ring[0,n-2]) gt 0.5)*inside)*(n-1)
 let clkq_cycles = mean(((q[1,n-1] - q[0,n-2]) gt 0.5)*inside)*(n-1)

@@ -8,61 +8,106 @@ delay. We split each row of the specification over these terms before sizing and
 put the block benches' figures beside the shares. TC and line add linearly, mismatch in
 root sum of squares.
 
+The box TC share of a term x(T) is (max x − min x)/(x(27 °C)·105 °C), taken at −20, 27
+and 85 °C at each corner's process and supply, with x = C_SW'⁻¹, IC/IR, 1 − V_os/V_REF and
+1 + δ/(R_REF·C_SW') at V_REF = 0.4 V and R_REF·C_SW' = 5 µs. A mismatch σ is given as a share
+of F, so the offset's σ is σ(V_os)/V_REF.
+
 .. list-table:: Shares and block figures
    :header-rows: 1
 
    * - Source
      - TC share (ppm/°C)
+     - TC measured, tt / ss_cold / ff_hot (ppm/°C)
      - Line share (%/V)
-     - Mismatch σ (%)
+     - Mismatch σ share (%)
+     - Mismatch σ measured, tt (%)
      - Block figure (schematic)
    * - R_REF pair
      - 72
+     - 40.9 / 56.9 / 63.3 [1]_
      -
      - 0.1
-     - box TC of R at code 38: 40.9 (tt), 56.9 (ss_cold), 63.3 (ff_hot), ``rref``
+     - 0.151 [3]_
+     - box TC of R at code 38, ``rref``
    * - trim switch on-resistance
      - 10
+     - not run
+     -
      -
      -
      - six nfet w = 2 µm switches, about 0.04 % of R_REF
    * - C_SW parasitics
      - 5
+     - 9.0 / 15.1 / 4.9 [2]_
      - 0.02
      - 0.1
-     - V_H is 1.5 to 1.9 % below IC·t/C_SW at all corners, ``csw``; the share
-       assumed 1 %, and the systematic part is trimmed out
+     - 0.022 (plate alone 0.021) [3]_
+     - C_SW' is 1.32 / 0.96 / 1.61 % above the plate, ``window``; V_H is
+       1.5 to 1.9 % below IC·t/C_SW, ``csw``
    * - OTA offset and injection
      - 12
+     - 3.4 / 3.9 / 3.0 [2]_
      - 0.15
      - 0.5
-     - systematic offset under 0.07 mV, ``amp``; random offset not run yet
+     - 1.25 (σ(V_os) = 4.98 mV) [3]_
+     - systematic offset −0.05 / 0.11 / −0.18 mV, ``amp``
    * - mirror ratio IC/IR
      - 10
+     - 0.05 / 0.06 / 0.05 [2]_
      - 0.05
      - 0.25
-     - ratio within 0.005 % from 0.1 to 0.65 V; σ 0.18 % (tt) and 0.23 %
-       (ss_cold) over 30 seeds, ``mirror``
+     - 0.184 [3]_
+     - ratio within 0.005 % from 0.1 to 0.65 V, ``mirror``
    * - switch leakage at 85 °C
      - 2
+     - not run
      -
      -
-     - not run separately
+     -
+     -
    * - charge window δ
      - 2
+     - 0.02 / 0.06 / 0.03 [2]_
      - 0.02
      -
-     - interlocked drivers, gaps of 0.01 to 0.8 ns, ``csw``
+     -
+     - δ = −0.10 / −0.15 / −0.04 ns at 27 °C, ``window``
    * - VCO pushing left by the loop
      -
+     -
      - 0.02
+     -
      -
      - ``vco`` push_per_v
    * - **total**
      - **113 (row 150)**
+     - **53 / 76 / 71, linear sum of the rows run**
      - **0.26 (row 1.0)**
      - **0.58 (row 2.0)**
+     - **1.27 RSS**
      -
+
+.. [1] ``make blocks``, the ``rref`` bench.
+.. [2] ``signoff sim signoff/eldtick.toml amp mirror window --corner tt,ss_cold,ff_hot``,
+   the offset and IC/IR from ``amp`` and ``mirror``, C_SW' and δ from ``window``.
+.. [3] ``make mismatch``, 30 fixed seeds at tt, figures in build/mismatch.txt.
+
+The temperature figures are systematic. The kit's MIM capacitor has no temperature
+coefficient, so C_SW' moves only through the switch devices on SW and IC. That share is
+over its 5 ppm/°C at tt and ss_cold and has not yet been traced to a device. The measured
+terms still leave 74 ppm/°C of the 150 row at the worst corner.
+
+The OTA's random offset is the largest mismatch term, at 2.5 times its share. The total of
+1.27 % still meets the 2 % row, but a 3σ part then needs 3.8 % of trim range, against the
+1.7 % left at each end of the range. The input pair (pfet_01v8_lvt, 2 µm by 8 µm) and the
+folding sinks are too small for a 2 mV σ.
+
+The kit gives every device we use a mismatch term, switched on with the rest by
+MC_MM_SWITCH. res_xhigh_po and res_high_po vary their body sheet resistance with a
+Pelgrom term (4.64 %·µm and 2.06 %·µm, over √(w·l)) and their heads by 6.3 %·µm over √w.
+cap_mim_m3_1 varies its area capacitance by 0.47 %·µm over √(w·l), so C_SW's single plate
+is the smallest term.
 
 The trim adds up to ±0.53 % after trim, half the local step at the top codes
 (1.04 % at code 63 in ``rref``). The ladder is R_REF = R_M·(1.25 − 0.00794·c) with

@@ -1,0 +1,64 @@
+# Range crossings
+
+The specification's three corners pair slow devices with slow passives at low supply and cold (ss_cold), and fast devices with fast passives at high supply and hot (ff_hot). The supply, temperature, device and passive ranges can also meet in other ways, and the specification asks for each block's shortest bench at those crossings before the corners count as closed. Slow and cold is ss_cold itself. The other crossings are listed below.
+
+| Corner | Devices | VDD (V) | Temperature (°C) | res and cap | Crossing |
+|---|---|---|---|---|---|
+| ff_hot_1v62 | ff | 1.62 | 85 | low | fast and hot at low supply |
+| ff_passives_high | ff | 1.8 | 27 | high | passives against transistors |
+| ss_passives_low | ss | 1.8 | 27 | low | passives against transistors |
+
+These corners live in crossings/eldtick.toml. It is kept out of signoff/ because CI runs every configuration there whole, and it does not include signoff/eldtick.limits.toml because included corners add up. Its rows are stretch rows, so they print what the neighbouring blocks need and gate nothing.
+
+## Running
+
+`make crossings-blocks` runs the mirror, rref, csw, amp and vco benches at the three corners on three cores (about 8 minutes) and writes build/crossings/blocks.txt. `make crossings` adds the trim search, one corner at a time because every search already runs three locks side by side, and writes build/crossings.txt. signoff's summary line stops after about thirty figures, so both files list every figure again from the run logs.
+
+## Runs
+
+| Run | Command | Bench versions |
+|---|---|---|
+| A | `signoff sim crossings/eldtick.toml mirror rref csw amp vco --corner ff_hot_1v62,ff_passives_high,ss_passives_low -j 3 --out build/h3/blocks` | every bench as of 04:10:35 UTC |
+| B | `make crossings-blocks CROSSINGS_OUT=build/h3/make` | amp.sp 04:28:52, vco.sp 04:26:15, mirror.sp 04:28:52, the others as in A |
+| C | `signoff sim build/h3/scratch/taps.toml taps --corner ff_hot_1v62,ff_passives_high,ss_passives_low -j 2 --out build/h3/scratch/taps_run` | scratch copy of mirror.sp sweeping TAIL and RAIL from 0.4 to 1.3 V |
+| D | `signoff sim signoff/eldtick.toml csw amp --corner tt,ss_cold,ff_hot -j 3 --out build/h3/ref` | csw.sp as in A (amp.sp of 04:22:22 failed on `option temp` and is not used) |
+
+The mirror, rref, csw and vco figures that A and B share came out identical, apart from CPU time. The amp's wider sweep in B moved its output range by less than 7 mV and its gain by less than 0.2 dB. The trim search was not run at the crossings.
+
+## Block figures
+
+| Block | Figure | ff_hot_1v62 | ff_passives_high | ss_passives_low | Run |
+|---|---|---|---|---|---|
+| mirror | IREF pin (V) | 0.704 | 0.775 | 0.711 | A |
+| mirror | IC/IR change from 0.1 to 0.65 V (%) | 0.006 | 0.004 | 0.007 | A |
+| mirror | IC compliance, 1 % of IC (V) | 1.13 | 1.23 | 1.17 | B |
+| mirror | TAIL tap change over 0.9 to 1.3 V (%) | 19.3 | 0.24 | 0.13 | A |
+| rref | R at code 0 / 38 / 63 (MΩ) | 4.56 / 3.46 / 2.74 | 6.07 / 4.61 / 3.64 | 4.29 / 3.26 / 2.58 | A |
+| rref | C_SW (pF) | 1.100 | 1.399 | 1.100 | A |
+| rref | code_needed | 0.56 | 63 | 0 | A |
+| rref | spare_top_pct / spare_bottom_pct | 39.7 / 0.34 | −1.94 / 69.8 | 43.3 / −5.71 | A |
+| rref | largest step (%), box TC at code 38 (ppm/°C) | 1.05, 63.6 | 1.05, 43.1 | 1.05, 49.0 | A |
+| csw | V_H against IC·t/C_SW | 0.981 | 0.985 | 0.981 | A |
+| csw | break-before-make, charge to dump (ns) | 0.04 | 0.05 | 0.06 | A |
+| amp | gain at 0.4 V (dB), Gm (nS) | 62.5, 68.7 | 61.8, 74.0 | 62.0, 75.1 | A |
+| amp | offset at 0.25 / 0.4 / 0.6 V (mV) | −0.070 / −0.068 / −0.068 | −0.058 / −0.058 / −0.058 | −0.041 / −0.041 / −0.041 | A |
+| amp | output range (V) | 0.25 to 1.39 | 0.22 to 1.58 | 0.22 to 1.59 | A |
+| amp | sign faults from VSS to VDD | 0 | 0 | 0 | B |
+| amp | precharge (V), settling (µs) | 0.729, 109 | 0.847, 140 | 0.922, 121 | A |
+| vco | floor / top (kHz) | 154 / 2557 | 191 / 2591 | 147 / 1207 | A |
+| vco | falls of F(VCTL) | 0 | 0 | 0 | A |
+| vco | VCTL for 400 kHz (V), K_F (/V) | 0.729, 7.58 | 0.840, 7.25 | 0.990, 7.37 | A |
+| vco | push at fixed VCTL (/V) | 0.033 | 0.048 | 0.064 | A |
+| vco | CKV edges / CLK cycles counted | 24 / 6 | 24 / 6 | 24 / 5 | A |
+
+Every mirror tap, amp branch and VCO branch carries current near its value at the main corners, and no node sits on a rail. The csw gate drives overshoot VDD by up to 110 mV at the peak, as they do at tt, ss_cold and ff_hot (run D).
+
+## Findings
+
+**Trim range.** Both passives-against-transistors crossings fall outside the ladder, as the Trim budget expects. The rref bench's spare figures use the ideal F = 1/(2·R·C_SW), which gives −1.9 % beyond code 63 at ff_passives_high and −5.7 % beyond code 0 at ss_passives_low. The tt lock sits 2.3 % below the ideal (LOCK_TO_IDEAL in eldtick/benches.py), and with that ratio the locks at the ends come to about 95.8 kHz (−4.2 %) at code 63 and 103.6 kHz (+3.6 %) at code 0. The budget expected −3.3 % and +3.5 %. These two figures are estimates from block figures, and the trim search must measure them. The ladder spans 1.665:1 and the two crossings need about 1.80:1. At ff_hot_1v62 the ladder still reaches, since code 0 gives about 97.4 kHz.
+
+**Precharge above lock at ff_passives_high.** The replica tracks the devices and not the passives. With res and cap high the loop locks at a low VCTL (about 0.80 V at code 38 and 0.83 V at code 63, from the vco bench's curve and the ratio above), while the precharge is 0.847 V. After release the loop therefore approaches lock from the fast side, against the architecture's "below lock at every corner". The OTA keeps its sign over the whole V_H range (0 sign faults), so no stalled state follows from it. A start-up at this crossing was not run and should decide whether the replica needs to move.
+
+**CLK cycle count at ss_passives_low.** The vco bench printed edges_per_clkq = 4.8 (24 CKV edges, 5 CLK cycles). The window from the first to the last CLK rise is 59.98 µs, which is 6 cycles at the measured 400.1 kHz, and the deck's last transient, rerun alone at the same VCTL with its waveforms written out (ngspice on a copy in build/h3/scratch/vco), counted 4 CKV rises in each of 6 cycles. The bench compares sample times with the interpolated time of the last CLK rise, so that rise falls outside the window whenever its first sample above 0.9 V comes after the crossing. The counter is correct. The bench's window end should get the same 1 ns allowance that its f_lock_khz count uses.
+
+**Mirror taps at 1.62 V and 85 °C.** The TAIL tap changed by 19.3 % and the RAIL tap by 6.0 % over the bench's sweeps, because the tail and rail trunk's split node sits at 1.387 V and the leaves lose saturation above about 1.1 V. Run C shows both taps within 0.5 % from 0.4 to 1.1 V. The amp's tail node sits at 0.56 V there and the VCO's rail at 0.85 V, so the block works. The sweep limits come from ss_cold and would be better taken from each node's own range at the corner.
