@@ -95,8 +95,8 @@ echo "ratio_dev_pct = $&devmax"
 alter vir dc=0.4
 alter vic dc=0.4
 
-* each tap over its node range
-dc vtail 0.9 1.3 0.02
+* each tap over its node range at every corner (TAIL 0.56 V at ff_hot to 0.95 V at ss_cold)
+dc vtail 0.5 1.0 0.02
 let dev = abs(i(vtail)*1e9/$tail0 - 1)*100
 let devmax = vecmax(dev)
 echo "tail_dev_pct = $&devmax"

@@ -30,66 +30,84 @@ The sequencer is a two-bit Johnson counter on the VCO clock: two VCO periods of
 charge, one of share and one of discharge. CLK is its lower bit, low in reset. While
 RST_N is low the OTA is cut off its output capacitor, and VCTL is precharged by a
 replica of the VCO's control path that takes the IC branch, so every release starts
-just below the lock voltage.
+near the lock voltage, below it at code 38 at every corner.
 
 ## Results
 
-All figures are schematic simulations, because the core is not drawn yet.
+All figures are schematic simulations, because the core is not drawn yet. Every loop
+figure comes from a run that starts from the operating point in reset (or from the
+supply ramp), releases RST_N and passes the lock test: the last five CLK cycles within
+0.01 % of the five before, four VCO edges in each of those ten cycles, and V_REF within
+1 % of the pin current times R(code).
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| lock_typical (kHz, code 38) | 95 to 105, tt | 99.97 | | | met |
-| trimmed_frequency (%, 27 °C, 1.8 V) | ≤ 1 | 0.029 (code 38) | 0.035 (code 60) | 0.31 (code 3) | met |
-| iref_rejection (%) | ≤ 0.5 | 0.024 | 0.025 | 5.26 | open |
-| line_sensitivity (%/V) | ≤ 1 | 0.078 | 0.111 | 0.053 | met |
-| tc_box (ppm/°C) | ≤ 150 | 86.9 | 8900 | 301 | open |
-| tc_box_stretch (ppm/°C) | ≤ 60, tt | 86.9 | | | stretch, missed |
-| supply_square (%) | ≤ 0.2 | 0.045 | 0.037 | 0.77 | open |
-| startup (ms) | ≤ 2 | 0.457 | no lock | 1.22 | open |
+| lock_typical (kHz, code 38) | 95 to 105, tt | 99.971 | | | met |
+| trimmed_frequency (%, 27 °C, 1.8 V) | ≤ 1 | 0.029 (code 38) | 0.461 (code 62) | 0.309 (code 3) | met |
+| iref_rejection (%) | ≤ 0.5 | 0.023 | 0.028 | 0.025 | met |
+| line_sensitivity (%/V) | ≤ 1 | 0.083 | 0.114 | 0.042 | met |
+| tc_box (ppm/°C) | ≤ 150 | 40.1 (code 38) | 59.8 (code 62) | 62.6 (code 4) | met |
+| tc_box_stretch (ppm/°C) | ≤ 60, tt | 40.1 | | | stretch, met |
+| supply_square (%) | ≤ 0.2 | 0.049 | 0.045 | 0.024 | met |
+| startup (ms) | ≤ 2 | 0.457 | 0.653 | 0.435 | met |
 | power (µW) | ≤ 1.5, tt | 0.743 | | | met |
 | power_budget (µW) | ≤ 0.76, tt | 0.743 | | | stretch, met |
-| step_overshoot (%) | ≤ 20 | 0.04 | 0.03 | 533 | open |
+| step_overshoot (%) | ≤ 20 | 0.050 | 0.156 | 0.147 | met |
 | untrimmed_sigma, phase_margin, model_agreement | | | | | model not built |
 | logic_bench, logic_reset, flow_slack, flow_violations | | | | | not built |
 
-Figures are from `make check` on commit 2d9734e (the `signoff run` of every bench at
-every corner, schematic), except supply_square at ss_cold, which that run cut one cycle
-short and which comes from `signoff sim signoff/eldtick.toml ripple --corner ss_cold`
-after the run was made longer, and startup at ss_cold, which the startup bench now
-refuses as no lock (VCTL still falling 79 mV over the last five cycles). The open rows and the reason for each are in
-`signoff/pending`. Most ff_hot misses come from the sequencer miscounting the VCO's
-edges in simulation at 85 °C, and the ss_cold start-up from V_H overshooting the OTA's
-input range. The power at tt splits into 328 nA for the mirror (I_REF and its copies,
-which feed the other blocks), 43 nA for the VCO, 18 nA for the sequencer, 10 nA for
-the CLK buffer, 9 nA for the switch drivers and 4 nA for the OTA's output branch
-(`power` bench).
+The figures are from `signoff sim signoff/eldtick.toml BENCH --corner tt,ss_cold,ff_hot`
+on commit 60ccceb: iref, trim, line, ripple, startup and step in one run, tc at ss_cold
+in another and at tt and ff_hot in a third, and lock and power at tt. The tc bench trims
+with the code that R(code) predicts from one lock at 27 °C, so it can land one code away
+from the trim bench (4 against 3 at ff_hot). The open items and the reason for each are
+in `signoff/pending`.
 
-Block benches at tt, ss_cold and ff_hot, from `make blocks` on this tree (recorded in
-doc/block-benches.txt):
+Every run prints its pull-in, the first CLK cycle after release against the locked
+frequency. Released from the precharge, the loop starts 15 % slow at tt, 25 to 40 % slow
+at ss_cold and 13 to 23 % slow at ff_hot at code 38, and it takes 0.25 to 0.35 ms to pass
+the lock test. The codes near 3 at ff_hot lock below the precharge, so there the loop
+starts 8 to 11 % fast. Start-ups from the supply ramp lock 0.43 to 0.65 ms after the
+ramp starts, with RST_N released at 0.31 ms.
 
-| Block | Figure | tt | ss_cold | ff_hot |
+| Check | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| mirror | IREF pin (V) | 0.744 | 0.449 | 1.053 |
-| mirror | IC/IR change from 0.1 to 0.65 V (%) | 0.004 | 0.004 | 0.005 |
-| rref | R at code 0 / 38 / 63 (MΩ) | 5.17 / 3.93 / 3.11 | 5.77 / 4.38 / 3.47 | 4.56 / 3.46 / 2.74 |
-| rref | box TC of R at code 38 (ppm/°C) | 40.9 | 56.9 | 63.3 |
-| csw | V_H against IC·t/C_SW | 0.983 | 0.985 | 0.981 |
-| amp | DC gain (dB) / Gm (nS) | 61.9 / 74.6 | 60.6 / 79.3 | 62.8 / 69.0 |
-| vco | floor / top (kHz) | 182 / 1947 | 125 / 850 | 153 / 2649 |
-| vco | K_F near 400 kHz (/V), push (/V) | 7.1, 0.056 | 7.5, 0.085 | 7.7, 0.032 |
+| start from VCTL at VSS, V_H high, RST_N high: lock (ms) | 1.95 | | | `stall` |
+| its bound, slew V_lock·C_OUT/I_max plus 1 ms (ms) | 2.45 | | | `stall` |
+| transistor sequencer on a PWL CKV: miscounts | 0 | 0 | 0 | `counter` |
+| CLK duty (%), shortest pulse (µs) | 50.0, 5.00 | 50.0, 5.00 | 50.0, 5.00 | `counter` |
+| OTA output sign faults, V_H from VSS to VDD | 0 | 0 | 0 | `amp` |
 
-By the ideal F = 1/(2·R_REF·C_SW), the ladder leaves 3.0 % of range beyond code 63 at
-ss_cold and 0.3 % beyond code 0 at ff_hot. The measured trim codes (60 and 3) sit
-inside both ends.
+The power bench keeps the transistor sequencer at tt and counts four VCO edges in every
+cycle of its window. Its 412.5 nA split into 328.1 nA for the mirror (I_REF and its
+copies, which feed the other blocks), 43.3 nA for the VCO, 18.4 nA for the sequencer,
+9.8 nA for the CLK buffer, 8.9 nA for the switch drivers and 4.0 nA for the OTA's output
+branch.
 
-The cost of a whole-loop transient at lock is 430 CPU-seconds per simulated ms at tt
-(`cpu_s_per_ms` of the lock bench in the same `make check` run). That is far
-above the 30 we planned, because the kit's flip-flops only count the VCO's edges
-correctly under Gear integration with trtol = 0.2 and a 20 ns maximum step (see
-doc/notes/seq-gear-trtol.md). The benches therefore start from the operating point in
-reset with V_REF and V_H preset to I_REF·R(code) and VCTL preset from the VCO's curve,
-and release reset 50 ns later. Only the lock and startup benches run the 10 µs supply
-ramp, the 0.3 ms reset and the precharge.
+Whole-loop runs simulate the synthesised sequencer gate for gate in XSPICE, with delays
+from the hd Liberty nearest the corner (`eldtick/sequencer.py`), because the kit's flops
+lose their state when ngspice steps long (doc/notes/seq-gear-trtol.md). A locked run then
+costs 206 CPU-seconds per simulated ms at tt (`cpu_s_per_ms` of the lock bench, which
+includes its operating point), and 240 to 300 in the other loop benches across the
+corners. The power bench, with the transistor sequencer under Gear, trtol = 0.2 and a
+20 ns step, costs 488.
+
+### Crossings
+
+`make crossings` runs the block benches and one trim search at the crossings of the
+specification's ranges that the three corners miss (configuration crossings/eldtick.toml,
+outside signoff/). The block figures are in doc/crossings.md.
+
+| Crossing | Trim code | Frequency (kHz) | Error (%) |
+|---|---|---|---|
+| ff devices, 85 °C, 1.62 V, res and cap low | 3 | 99.682 | 0.32 |
+| ff devices, res and cap high, 27 °C, 1.8 V | 63 | 96.138 | −3.86 |
+| ss devices, res and cap low, 27 °C, 1.8 V | 0 | 103.30 | +3.30 |
+
+The two passives-against-transistors cases fall outside the ladder, as the Trim section
+of the architecture expects (−3.3 % and +3.5 %), and they are listed in signoff/pending.
+They come from `signoff sim crossings/eldtick.toml trim --corner
+ff_hot_1v62,ff_passives_high,ss_passives_low` on commit 60ccceb.
 
 ## Pins
 
@@ -108,19 +126,25 @@ ramp, the 0.3 ms reset and the precharge.
 |---|---|---|
 | mirror | spice/mirror.spice | benches/mirror.sp |
 | rref | spice/rref.spice | benches/rref.sp through `eldtick.benches rref` |
-| csw | spice/csw.spice | benches/csw.sp |
-| amp | spice/amp.spice | benches/amp.sp |
+| csw | spice/csw.spice | benches/csw.sp, benches/window.sp (C_SW' and δ over temperature) |
+| amp | spice/amp.spice | benches/amp.sp, with benches/amp_sign.py on its output |
 | vco | spice/vco.spice | benches/vco.sp |
 | core | spice/core.spice, the five blocks | |
-| seq | rtl/seq.sv, synthesised by Yosys onto sky130_fd_sc_hd | |
+| seq | rtl/seq.sv, synthesised by Yosys onto sky130_fd_sc_hd | benches/counter.sp through `eldtick.counter` |
 | eldtick | spice/eldtick.spice: core, seq and the CLK buffer | benches/loop.sp through `eldtick.benches` |
 
-The whole-loop benches (lock, power, iref, trim, tc, line, ripple, startup, step) are
-command benches in `eldtick/benches.py`. Each builds its deck from benches/loop.sp and
-the netlist that signoff gives the run, and restores res_xhigh_po's temperature
-coefficient on every instance it finds there (`eldtick/netlist.py`), since ngspice
-drops it. The error budget is in doc/budget.rst and the review findings with their
-tests in doc/design_review.rst. Design failures met on the way are in doc/notes/.
+The whole-loop benches (lock, power, iref, trim, tc, line, ripple, startup, step, stall)
+are command benches in `eldtick/benches.py`. Each builds its deck from benches/loop.sp
+and the netlist that signoff gives the run, puts the XSPICE sequencer of
+`eldtick/sequencer.py` in place of the synthesised cells (but for power), pins V_REF at
+the start, and restores res_xhigh_po's temperature coefficient on every instance it
+finds there (`eldtick/netlist.py`), since ngspice drops it. A run that fails the lock
+test, or whose V_REF is more than 1 % off, makes its bench exit non-zero. The bench's
+own checks (`counter.miscounts`, `amp.sign_faults`, `stall.bound`, `trim.code_response`)
+do the same unless signoff/pending lists them.
+
+The error budget is in doc/budget.rst and the review findings with their tests in
+doc/design_review.rst. Design failures met on the way are in doc/notes/.
 
 ## Use
 
@@ -134,8 +158,15 @@ make lock     # the whole circuit locking at tt: frequency, drift, CPU cost, the
 make check    # unit tests, signoff run on every bench at every corner, open items (what CI runs)
 ```
 
-`make blocks` runs the five block benches at the three corners and writes their
-figures to build/blocks.txt. `signoff run` skips them, because no row of the
-specification uses them.
+`make check` runs `signoff run` and `make blocks` side by side. `make blocks` runs the
+block benches, the transistor sequencer (`counter`) and the start from the worst state
+(`stall`) at the three corners, writes their figures to build/blocks.txt and fails when
+a bench fails. `signoff run` skips these benches, because no row of the specification
+uses them.
+
+`make crossings` runs the block benches and a trim search at the range crossings
+(crossings/eldtick.toml), and `make mismatch` the block benches over 30 fixed seeds at
+tt (mismatch/blocks.toml). Neither is part of CI, and both record their figures in
+doc/crossings.md and doc/budget.rst.
 
 `make gmid` writes the gm/ID tables used for sizing to build/gmid/.
