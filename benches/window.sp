@@ -13,11 +13,16 @@ vic IC 0 pwl(0 0 1.5u 0 5.5u 0.4)
 
 xdut vdd 0 IC VH PH_CHG PH_SHR PH_DIS csw
 
+* leakage copy held in the charge state, IC and VH at V_REF
+xlk vdd 0 ICL VHL vdd 0 0 csw
+vicl ICL 0 0.4
+vhl VHL 0 0.4
+
 .option method=gear
 
 .control
 set num_threads=1
-save v(vdd) v(PH_CHG) v(xdut.enc) v(xdut.end) i(vic)
+save v(vdd) v(PH_CHG) v(xdut.enc) v(xdut.end) i(vic) i(vicl)
 op
 let csw_pf = @c.xdut.xcsw.c1[capacitance]*1e12
 echo "csw_pf = $&csw_pf"
@@ -31,6 +36,7 @@ foreach celsius -20 27 85
   option temp=$celsius
   tran 0.1n 7u 0 2n
   meas tran charge integ i(vic) from=1.5u to=5.5u
+  meas tran charge_settled integ i(vic) from=1.5u to=5.95u
   meas tran t_chg_rise when v(PH_CHG)=$mid rise=1
   meas tran t_chg_fall when v(PH_CHG)=$mid fall=1
   meas tran t_enc_rise when v(xdut.enc)=$mid rise=1
@@ -39,7 +45,9 @@ foreach celsius -20 27 85
   let cprime_pf = -charge/0.4*1e12
   let t_open = max(t_enc_rise, t_end_fall)
   let delta_ns = ((t_enc_fall - t_chg_fall) - (t_open - t_chg_rise))*1e9
+  let cprime_settled_pf = -charge_settled/0.4*1e12
   set cprime_$celsius = "$&cprime_pf"
+  set settled_$celsius = "$&cprime_settled_pf"
   set delta_$celsius = "$&delta_ns"
 end
 
@@ -55,6 +63,14 @@ echo "cprime_hot_pf = $&cprime_hot_pf"
 echo "parasitic_pct = $&parasitic_pct"
 echo "cprime_tc_ppm = $&cprime_tc_ppm"
 
+* The 5.5 us read misses the charge still behind the charge switch, I*R_on*C_SW',
+* and R_on rises with temperature. The read at 5.95 us has settled.
+let cprime_settled_room_pf = $settled_27
+compose inverse_settled values (1/$settled_-20) (1/$settled_27) (1/$settled_85)
+let cprime_settled_tc_ppm = (vecmax(inverse_settled) - vecmin(inverse_settled))*cprime_settled_room_pf/105*1e6
+echo "cprime_settled_room_pf = $&cprime_settled_room_pf"
+echo "cprime_settled_tc_ppm = $&cprime_settled_tc_ppm"
+
 * delta against R_REF*C_SW' = 5 us
 let delta_cold_ns = $delta_-20
 let delta_room_ns = $delta_27
@@ -65,5 +81,24 @@ echo "delta_cold_ns = $&delta_cold_ns"
 echo "delta_room_ns = $&delta_room_ns"
 echo "delta_hot_ns = $&delta_hot_ns"
 echo "delta_tc_ppm = $&delta_tc_ppm"
+
+* leakage out of IC and SW, share of F as leak*T/2/(C_SW'*V_REF), T = 10 us
+* gmin lowered after the transients, or its 1 pS per junction would read as leakage
+option gmin=1e-15
+foreach celsius -20 27 85
+  option temp=$celsius
+  op
+  let leak = -i(vicl)
+  set leak_$celsius = "$&leak"
+end
+let leak_cold_pa = $leak_-20*1e12
+let leak_room_pa = $leak_27*1e12
+let leak_hot_pa = $leak_85*1e12
+compose leaks values ($leak_-20) ($leak_27) ($leak_85)
+let leak_tc_ppm = (vecmax(leaks) - vecmin(leaks))*5u/($settled_27*1e-12*0.4)/105*1e6
+echo "leak_cold_pa = $&leak_cold_pa"
+echo "leak_room_pa = $&leak_room_pa"
+echo "leak_hot_pa = $&leak_hot_pa"
+echo "leak_tc_ppm = $&leak_tc_ppm"
 .endc
 .end

@@ -32,18 +32,19 @@ of F, so the offset's σ is σ(V_os)/V_REF.
      - box TC of R at code 38, ``rref``
    * - trim switch on-resistance
      - 10
-     - not run
+     - 1.65 / 1.78 / 1.57 at code 38, 4.23 / 4.61 / 4.05 at code 63 [4]_
      -
      -
      -
-     - six nfet w = 2 µm switches, about 0.04 % of R_REF
+     - on-resistance is 530 / 580 / 520 ppm of R_REF at code 38 and
+       1310 / 1420 / 1290 ppm at code 63, ``trimsw``
    * - C_SW parasitics
      - 5
-     - 9.0 / 15.1 / 4.9 [2]_
+     - 1.51 / 1.21 / 2.04 [2]_
      - 0.02
      - 0.1
      - 0.022 (plate alone 0.021) [3]_
-     - C_SW' is 1.32 / 0.96 / 1.61 % above the plate, ``window``; V_H is
+     - settled C_SW' is 1.59 / 1.43 / 1.78 % above the plate, ``window``; V_H is
        1.5 to 1.9 % below IC·t/C_SW, ``csw``
    * - OTA offset and injection
      - 12
@@ -61,11 +62,11 @@ of F, so the offset's σ is σ(V_os)/V_REF.
      - ratio within 0.005 % from 0.1 to 0.65 V, ``mirror``
    * - switch leakage at 85 °C
      - 2
-     - not run
+     - 0.59 / 0.40 / 0.99 [2]_
      -
      -
      -
-     -
+     - 6.3 / 4.8 / 9.3 pA out of IC and SW at 85 °C, ``window``
    * - charge window δ
      - 2
      - 0.02 / 0.06 / 0.03 [2]_
@@ -82,7 +83,7 @@ of F, so the offset's σ is σ(V_os)/V_REF.
      - ``vco`` push_per_v
    * - **total**
      - **113 (row 150)**
-     - **53 / 76 / 71, linear sum of the rows run**
+     - **48 / 64 / 71, linear sum, trim switches at code 38**
      - **0.26 (row 1.0)**
      - **0.58 (row 2.0)**
      - **1.27 RSS**
@@ -90,13 +91,26 @@ of F, so the offset's σ is σ(V_os)/V_REF.
 
 .. [1] ``make blocks``, the ``rref`` bench.
 .. [2] ``signoff sim signoff/eldtick.toml amp mirror window --corner tt,ss_cold,ff_hot``,
-   the offset and IC/IR from ``amp`` and ``mirror``, C_SW' and δ from ``window``.
+   the offset and IC/IR from ``amp`` and ``mirror``, C_SW', δ and leakage from ``window``.
 .. [3] ``make mismatch``, 30 fixed seeds at tt, figures in build/mismatch.txt.
+.. [4] The ``trimsw`` bench through ``signoff sim`` at tt, ss_cold and ff_hot. Code 0 adds
+   −0.15 / −0.11 / −0.09.
 
 The temperature figures are systematic. The kit's MIM capacitor has no temperature
-coefficient, so C_SW' moves only through the switch devices on SW and IC. That share is
-over its 5 ppm/°C at tt and ss_cold and has not yet been traced to a device. The measured
-terms still leave 74 ppm/°C of the 150 row at the worst corner.
+coefficient, so C_SW' moves only through the switch devices on SW and IC. The earlier
+9.0 / 15.1 / 4.9 ppm/°C came from the bench, not the capacitance. At the end of the ramp
+0.5 to 2.3 mV still stood across the charge switch's on-resistance, and the read left that
+charge out, which grows as the on-resistance rises with temperature. Read once the switch
+has settled, C_SW' holds within its share, and ramps of 2 and 4 µs give the same settled
+charge, so leakage plays no part in it. In the loop IC comes from a current source, so that
+charge reaches C_SW all the same and the settled figure is the one that sets F.
+
+The trim switches' share is the difference between the ladder's box TC with its nfet
+switches and with the switched sections shorted ideally. res_xhigh_po is left flat in both
+runs, so the resistor TC cancels in the difference. The share grows with the number of
+switches on and peaks at code 63. Leakage is read with the charge switch on, the others
+off, and IC and V_H held at V_REF. The measured terms leave 79 ppm/°C of the 150 row at
+the worst corner.
 
 The OTA's random offset is the largest mismatch term, at 2.5 times its share. The total of
 1.27 % still meets the 2 % row, but a 3σ part then needs 3.8 % of trim range, against the
