@@ -72,11 +72,17 @@ ramp starts, with RST_N released at 0.31 ms.
 
 | Check | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| start from VCTL at VSS, V_H high, RST_N high: lock (ms) | 1.95 | | | `stall` |
-| its bound, slew V_lock·C_OUT/I_max plus 1 ms (ms) | 2.45 | | | `stall` |
+| start from VCTL at VSS, V_H high, RST_N high: lock (ms) | 1.95 | 2.77 | 1.21 | `stall` |
+| its bound, slew V_lock·C_OUT/I_max plus 1 ms (ms) | 2.45 | 3.28 | 2.03 | `stall` |
 | transistor sequencer on a PWL CKV: miscounts | 0 | 0 | 0 | `counter` |
 | CLK duty (%), shortest pulse (µs) | 50.0, 5.00 | 50.0, 5.00 | 50.0, 5.00 | `counter` |
 | OTA output sign faults, V_H from VSS to VDD | 0 | 0 | 0 | `amp` |
+
+The stall, counter and amp figures are from `make blocks` on commit 171038c (the
+counter from `signoff sim signoff/eldtick.toml counter` after its deck stopped
+including the csw block twice). The stall start takes V_H to VDD − 0.5 V and VCTL to
+VSS with RST_N high, and its bound integrates C_OUT/I over the OTA's output current
+measured along the way from VSS to the lock VCTL.
 
 The power bench keeps the transistor sequencer at tt and counts four VCO edges in every
 cycle of its window. Its 412.5 nA split into 328.1 nA for the mirror (I_REF and its
