@@ -297,7 +297,8 @@ class Trace:
 def lock():
     run = Run("lock")
     loop = Loop(run)
-    trace = loop.simulate("lock", T_RAMP + T_POR + T_SETTLE + (2 * WINDOW + 2) / TARGET_HZ, start="ramp")
+    # read at the end of the 2 ms that the startup row allows a part
+    trace = loop.simulate("lock", T_STARTUP, start="ramp")
     show("freq_khz", trace.lock_test() / 1e3)
     show("vctl_v", trace.at(trace.vctl, trace.checked))
     show("vh_v", trace.at(trace.vh, trace.checked))

@@ -42,7 +42,7 @@ supply ramp), releases RST_N and passes the lock test: the last five CLK cycles 
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| lock_typical (kHz, code 38) | 95 to 105, tt | 99.971 | | | met |
+| lock_typical (kHz, code 38) | 95 to 105, tt | 99.973 | | | met |
 | trimmed_frequency (%, 27 °C, 1.8 V) | ≤ 1 | 0.029 (code 38) | 0.461 (code 62) | 0.309 (code 3) | met |
 | iref_rejection (%) | ≤ 0.5 | 0.023 | 0.028 | 0.025 | met |
 | line_sensitivity (%/V) | ≤ 1 | 0.083 | 0.114 | 0.042 | met |
@@ -56,12 +56,13 @@ supply ramp), releases RST_N and passes the lock test: the last five CLK cycles 
 | untrimmed_sigma, phase_margin, model_agreement | | | | | model not built |
 | logic_bench, logic_reset, flow_slack, flow_violations | | | | | not built |
 
-The figures are from `signoff sim signoff/eldtick.toml BENCH --corner tt,ss_cold,ff_hot`
-on commit 60ccceb: iref, trim, line, ripple, startup and step in one run, tc at ss_cold
-in another and at tt and ff_hot in a third, and lock and power at tt. The tc bench trims
-with the code that R(code) predicts from one lock at 27 °C, so it can land one code away
-from the trim bench (4 against 3 at ff_hot). The open items and the reason for each are
-in `signoff/pending`.
+The figures are from the `signoff run` in the `.ci/run` of commit aa1b37b, which gave the
+same figures as the `signoff sim` runs of each bench at the three corners on commit
+60ccceb. lock_typical is from `signoff sim signoff/eldtick.toml lock --corner tt` after
+the lock bench was made to read the frequency at the end of the 2 ms start-up window
+(doc/notes/fault-runaway-loop.md). The tc bench trims with the code that R(code)
+predicts from one lock at 27 °C, so it can land one code away from the trim bench (4
+against 3 at ff_hot). The open items and the reason for each are in `signoff/pending`.
 
 Every run prints its pull-in, the first CLK cycle after release against the locked
 frequency. Released from the precharge, the loop starts 15 % slow at tt, 25 to 40 % slow
@@ -78,11 +79,32 @@ ramp starts, with RST_N released at 0.31 ms.
 | CLK duty (%), shortest pulse (µs) | 50.0, 5.00 | 50.0, 5.00 | 50.0, 5.00 | `counter` |
 | OTA output sign faults, V_H from VSS to VDD | 0 | 0 | 0 | `amp` |
 
-The stall, counter and amp figures are from `make blocks` on commit 171038c (the
-counter from `signoff sim signoff/eldtick.toml counter` after its deck stopped
-including the csw block twice). The stall start takes V_H to VDD − 0.5 V and VCTL to
-VSS with RST_N high, and its bound integrates C_OUT/I over the OTA's output current
-measured along the way from VSS to the lock VCTL.
+Block benches at the three corners, from `make blocks` in the `.ci/run` of commit
+aa1b37b (recorded in doc/block-benches.txt):
+
+| Block | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| mirror | IREF pin (V) | 0.744 | 0.449 | 1.053 |
+| mirror | IC/IR change from 0.1 to 0.65 V (%) | 0.005 | 0.004 | 0.006 |
+| mirror | IC compliance, 1 % of IC (V) | 1.197 | 0.959 | 1.444 |
+| rref | R at code 0 / 38 / 63 (MΩ) | 5.17 / 3.93 / 3.11 | 5.77 / 4.38 / 3.47 | 4.56 / 3.46 / 2.74 |
+| rref | box TC of R at code 38 (ppm/°C) | 40.9 | 56.9 | 63.3 |
+| csw | V_H against IC·t/C_SW | 0.983 | 0.985 | 0.981 |
+| amp | DC gain (dB) / Gm (nS) | 61.9 / 74.6 | 60.6 / 79.3 | 62.8 / 69.0 |
+| amp | offset at 0.4 V (mV) | −0.05 | 0.11 | −0.18 |
+| amp | precharge VCTL (V) | 0.885 | 1.018 | 0.730 |
+| vco | floor / top (kHz) | 182 / 1947 | 125 / 850 | 153 / 2649 |
+| vco | K_F near 400 kHz (/V), push (/V) | 7.1, 0.056 | 7.5, 0.085 | 7.7, 0.032 |
+| vco | CKV rise / fall (ns), crossings per period | 0.090 / 0.082, 2 | 0.129 / 0.135, 2 | 0.103 / 0.103, 2 |
+| counter | phase gaps chg to shr, shr to dis, dis to chg (ns) | 0.041, 0.010, −0.049 | 0.092, 0.036, −0.076 | 0.025, 0.010, −0.032 |
+
+The decoded discharge and charge phases overlap by under 0.08 ns at the sequencer's
+output. The csw drivers let the charge switch close while SW is still held at VSS, so
+at most 8 aC of IC goes to VSS, under 2 parts in 10⁵ of the window's charge.
+
+The stall, counter and amp figures are from the same `make blocks` run. The stall start
+takes V_H to VDD − 0.5 V and VCTL to VSS with RST_N high, and its bound integrates
+C_OUT/I over the OTA's output current measured along the way from VSS to the lock VCTL.
 
 The power bench keeps the transistor sequencer at tt and counts four VCO edges in every
 cycle of its window. Its 412.5 nA split into 328.1 nA for the mirror (I_REF and its
@@ -93,7 +115,7 @@ branch.
 Whole-loop runs simulate the synthesised sequencer gate for gate in XSPICE, with delays
 from the hd Liberty nearest the corner (`eldtick/sequencer.py`), because the kit's flops
 lose their state when ngspice steps long (doc/notes/seq-gear-trtol.md). A locked run then
-costs 206 CPU-seconds per simulated ms at tt (`cpu_s_per_ms` of the lock bench, which
+costs 207 CPU-seconds per simulated ms at tt (`cpu_s_per_ms` of the lock bench, which
 includes its operating point), and 240 to 300 in the other loop benches across the
 corners. The power bench, with the transistor sequencer under Gear, trtol = 0.2 and a
 20 ns step, costs 488.
