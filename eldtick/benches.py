@@ -130,7 +130,9 @@ class Loop:
             text = text[:start] + event + text[end:]
         else:
             # The kit's flops keep their state only under a tight truncation check.
-            text = text.replace(".option method=gear", ".option method=gear trtol=0.2")
+            if ".option method=gear\n" not in text:
+                raise ValueError("benches/loop.sp: no '.option method=gear' line for the flops' trtol")
+            text = text.replace(".option method=gear\n", ".option method=gear trtol=0.2\n")
         return text
 
     def simulate(self, label, t_stop, code=DEFAULT_CODE, temp=None, start="reset", vdd=None,

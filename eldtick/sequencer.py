@@ -6,6 +6,7 @@ bridges at VDD/2, with every delay taken from the hd Liberty nearest the corner.
 IP's own netlist, spice/eldtick.spice, keeps the transistor cells.
 """
 
+import importlib.util
 import re
 from pathlib import Path
 
@@ -24,7 +25,9 @@ PORT_LOAD_PF = {"ph_chg": 0.003, "ph_shr": 0.002, "ph_dis": 0.002, "clk_out": 0.
 # Smallest delay handed to XSPICE, which refuses zero.
 EPSILON_NS = 0.001
 
-PORTS = ["clk_vco", "rst_n", "ph_chg", "ph_shr", "ph_dis", "clk_out"]
+# RTL port: SPICE pin of subcircuit seq
+PORTS = {"clk_vco": "CLKV", "rst_n": "RST_N", "ph_chg": "PH_CHG", "ph_shr": "PH_SHR",
+         "ph_dis": "PH_DIS", "clk_out": "CLKQ"}
 
 
 def liberty_for(process, temp, vdd):
@@ -114,6 +117,8 @@ class Cell:
                 tables = {table: Table(table_body) for table in ("cell_rise", "cell_fall",
                                                                  "rise_transition", "fall_transition")
                           for _, table_body in _groups(timing, table)}
+                if (related, pin) in self.arcs:
+                    raise RuntimeError(f"{name}: two timing groups from {related} to {pin}")
                 self.arcs[(related, pin)] = tables
 
     def delay(self, related, pin, edge, load):
@@ -126,12 +131,19 @@ class Cell:
 
 
 def read_netlist(path=SEQ_VERILOG):
-    """[(cell, instance, {pin: net})] of the gate-level sequencer."""
-    text = Path(path).read_text()
-    instances = []
-    for match in re.finditer(r"(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\);", text, re.S):
-        pins = dict(re.findall(r"\.(\w+)\((\w+)\)", match.group(3)))
-        instances.append((match.group(1), match.group(2), pins))
+    """[(cell, instance, {pin: net})] of the gate-level sequencer, read as tools/verilog2spice.py
+    reads it for the SPICE netlist."""
+    spec = importlib.util.spec_from_file_location("verilog2spice", ROOT / "tools" / "verilog2spice.py")
+    reader = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(reader)
+    _, ports, instances, assigns = reader.parse_module(Path(path).read_text())
+    if sorted(ports) != sorted(PORTS):
+        raise RuntimeError(f"{path}: ports {ports}, expected {PORTS}")
+    # An alias or a tie would need a gate of its own here; Yosys writes none for seq.
+    if assigns:
+        raise RuntimeError(f"{path}: assign statements have no XSPICE form: {assigns}")
+    instances = [(cell, instance, {pin: reader.net_name(net) for pin, net in pins.items()})
+                 for cell, instance, pins in instances]
     if not instances:
         raise RuntimeError(f"{path}: no sky130_fd_sc_hd instances")
     return instances
@@ -163,8 +175,7 @@ def subcircuit(process, temp, vdd, netlist_path=SEQ_VERILOG):
     lines = [f".subckt seq CLKV RST_N PH_CHG PH_SHR PH_DIS CLKQ VDD VSS",
              f"* XSPICE copy of {Path(netlist_path).name}, delays from {liberty_path.name}",
              "* at {:g} ns input slew and each net's pin and wire load".format(SLEW_NS)]
-    ports = {"clk_vco": "CLKV", "rst_n": "RST_N", "ph_chg": "PH_CHG", "ph_shr": "PH_SHR",
-             "ph_dis": "PH_DIS", "clk_out": "CLKQ"}
+    ports = PORTS
 
     # input bridges and the pin load they stand for
     for net in ("clk_vco", "rst_n"):

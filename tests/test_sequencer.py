@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from eldtick import sequencer
@@ -90,3 +92,9 @@ def test_every_gate_of_the_synthesised_netlist_has_its_delays():
         if "dac_bridge" in line:
             assert "t_rise=" in line and "t_fall=" in line, line
     assert text.count("dac_bridge") == 4
+
+
+def test_assign_in_the_gate_netlist_fails():
+    case = Path(__file__).parent / "cases" / "seq_with_assign.v"
+    with pytest.raises(RuntimeError, match="assign statements have no XSPICE form"):
+        sequencer.read_netlist(case)
