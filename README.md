@@ -118,9 +118,9 @@ lose their state when ngspice steps long (doc/notes/seq-gear-trtol.md). A locked
 costs 207 CPU-seconds per simulated ms at tt (`cpu_s_per_ms` of the lock bench, which
 includes its operating point), and 240 to 300 in the other loop benches across the
 corners. The power bench, with the transistor sequencer under Gear, trtol = 0.2 and a
-20 ns step, costs 488. The whole `.ci/run` took 41 minutes on 8 cores, on a clean clone
-of commit 31f4ba3 with an empty HOME: 35 minutes for the rows of `signoff run` with
-`make blocks` beside them, then 5.4 minutes for the planted fault.
+20 ns step, costs 488. The whole `.ci/run` took 42 minutes on 8 cores, on a clean clone
+of commit 8396ab6 with an empty HOME: 36 minutes for the rows of `signoff run` with
+`make blocks` beside them, then 5.2 minutes for the planted fault.
 
 ### Crossings
 
