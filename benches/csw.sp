@@ -28,7 +28,7 @@ vic pic IC 0
 iload vdd ts 4n
 xload 0 VH ts ts sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xdut bvdd 0 IC VH PH_CHG PH_SHR PH_DIS csw
+xdut bvdd 0 IC VH SW PH_CHG PH_SHR PH_DIS csw
 
 .option method=gear reltol=1e-4
 * Gear with a long step or the default reltol lets the sequencer's dfrtp follow its

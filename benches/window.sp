@@ -11,10 +11,10 @@ vshr PH_SHR 0 0
 * IC ramped to V_REF inside the window, charge read in vic
 vic IC 0 pwl(0 0 1.5u 0 5.5u 0.4)
 
-xdut vdd 0 IC VH PH_CHG PH_SHR PH_DIS csw
+xdut vdd 0 IC VH SW PH_CHG PH_SHR PH_DIS csw
 
 * leakage copy held in the charge state, IC and VH at V_REF
-xlk vdd 0 ICL VHL vdd 0 0 csw
+xlk vdd 0 ICL VHL SWL vdd 0 0 csw
 vicl ICL 0 0.4
 vhl VHL 0 0.4
 

@@ -194,3 +194,49 @@ def split_supply(text, subckt, supply="VDD"):
     if not sources:
         raise ValueError(f"no instance on {supply} in subcircuit {subckt}")
     return "\n".join(out) + "\n", [f"v{name}" for name in sources]
+
+
+def subcircuit_ports(text):
+    """{name: [ports]} for every .subckt in a netlist."""
+    found = {}
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            found[words[1].lower()] = [word for word in words[2:] if "=" not in word]
+    return found
+
+
+def flatten(text, top):
+    """Leaf devices below subcircuit `top` as (path, model, nets, params).
+
+    Paths join instance names with '.', nets below the top are 'path/net', and
+    kit devices and kit cells are leaves.
+    """
+    cells = subcircuits(text)
+    ports = subcircuit_ports(text)
+    devices = []
+
+    def walk(prefix, cell, mapping, depth):
+        if depth > 20:
+            raise ValueError(f"subcircuit nesting deeper than 20 at {prefix}")
+        for words in cells[cell]:
+            name = words[0].lower()
+            if not name.startswith("x"):
+                raise ValueError(f"{prefix}{name}: only X instances can be drawn")
+            target = instance_target(words)
+            nodes = [word for word in words[1:] if "=" not in word][:-1]
+            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            nets = [mapping.get(node, f"{prefix}{node}") for node in nodes]
+            path = f"{prefix}{name}"
+            if target in cells:
+                if len(nets) != len(ports[target]):
+                    raise ValueError(f"{path}: {len(nets)} nodes for {len(ports[target])} ports of {target}")
+                walk(f"{path}.", target, dict(zip(ports[target], nets)), depth + 1)
+            elif target.startswith(("sky130_fd_pr__", "sky130_fd_sc_hd__")):
+                devices.append((path, target, nets, params))
+            else:
+                raise ValueError(f"{path}: subcircuit {target} is not in the netlist")
+
+    top = top.lower()
+    walk("", top, {port: port for port in ports[top]}, 0)
+    return devices

@@ -46,14 +46,15 @@ xpp REPLICA RST_N VCTL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 xmr REPLICA REPLICA rs VSS sky130_fd_pr__nfet_01v8_lvt w=38 l=8 ad=11.02 as=11.02 pd=76.58 ps=76.58
 xmd rs rs VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* C_OUT, 10 pF
-xco VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+* C_OUT, 10 pF in nine units
+xco_1 VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+xco_2 VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+xco_3 VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+xco_4 VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+xco_5 VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+xco_6 VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+xco_7 VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+xco_8 VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+xco_9 VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
 
-* wire load estimates, delete when drawn
-cwout OUT VSS 5f
-cwd7 d7 VSS 3f
-cwf1 f1 VSS 3f
-cwf2 f2 VSS 3f
-cwfold FOLD VSS 5f
-cwtail TAIL VSS 3f
 .ends amp

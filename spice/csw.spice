@@ -1,5 +1,5 @@
 * Eldtick switched capacitor, hold capacitor and switch drivers
-.subckt csw VDD VSS IC VH PH_CHG PH_SHR PH_DIS
+.subckt csw VDD VSS IC VH SW PH_CHG PH_SHR PH_DIS
 * C_SW one plate, C_H for alpha near 0.75 with the amp input on VH
 xcsw SW VSS sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 xch VH VSS sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
@@ -30,13 +30,6 @@ xisb VDD VSS ENS ENS_B csw_inv
 xix VDD VSS PH_DIS DIS_B csw_inv
 xnx VDD VSS DIS_B ENS ENX csw_nor2
 
-* wire load estimates, delete when drawn
-cwsw SW VSS 8f
-cwvh VH VSS 5f
-cwic IC VSS 5f
-cwenc ENC VSS 2f
-cwens ENS VSS 2f
-cwenx ENX VSS 2f
 .ends csw
 
 * Driver gates use l=0.5 throughout: at l=0.15 the off devices leak tens of nA at ff and 85 C.

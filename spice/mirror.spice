@@ -23,8 +23,27 @@ xm1_8 m1_8 GP m1_7 VDD sky130_fd_pr__pfet_01v8_lvt w=5.8 l=20 ad=1.682 as=1.682 
 xm1_9 m1_9 GP m1_8 VDD sky130_fd_pr__pfet_01v8_lvt w=5.8 l=20 ad=1.682 as=1.682 pd=12.18 ps=12.18
 xm1_10 s1 GP m1_9 VDD sky130_fd_pr__pfet_01v8_lvt w=5.8 l=20 ad=1.682 as=1.682 pd=12.18 ps=12.18
 xc1 GP IREF s1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1.9 Mohm
-xrb GP IREF VDD sky130_fd_pr__res_high_po w=0.35 l=1800
+* 1.9 Mohm in twenty stripes, one head less per stripe
+xrb_1 GP rb_1 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_2 rb_1 rb_2 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_3 rb_2 rb_3 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_4 rb_3 rb_4 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_5 rb_4 rb_5 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_6 rb_5 rb_6 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_7 rb_6 rb_7 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_8 rb_7 rb_8 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_9 rb_8 rb_9 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_10 rb_9 rb_10 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_11 rb_10 rb_11 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_12 rb_11 rb_12 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_13 rb_12 rb_13 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_14 rb_13 rb_14 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_15 rb_14 rb_15 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_16 rb_15 rb_16 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_17 rb_16 rb_17 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_18 rb_17 rb_18 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_19 rb_18 rb_19 VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
+xrb_20 rb_19 IREF VDD sky130_fd_pr__res_high_po w=0.35 l=89.08
 
 * IR leg
 xm2_1 m2_1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.8 l=20 ad=1.682 as=1.682 pd=12.18 ps=12.18
@@ -102,11 +121,4 @@ xreplica_2 REPLICA GP replica_1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58
 * gate line bypass to VDD
 xcg VDD GP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* wire load estimates, delete when drawn
-cwgp GP VDD 20f
-cwpin IREF VSS 5f
-cwd3 d3 VSS 3f
-cwrst RSTB VSS 2f
-cwsa split_a VDD 2f
-cwsb split_b VDD 2f
 .ends mirror

@@ -4,29 +4,76 @@
 * TC1s cancel and the TC2 bow is centred on -20 to 85 C. R = R_M*(1.25 - 0.00794*code),
 * R_M = 4.137 MOhm = 1.051*R_D, with R_D from the lock at tt. Lengths include the kit's head resistance.
 * A set TRIM bit shorts its section, so a higher code gives a higher frequency.
+* Long res_high_po sections are drawn as straight stripes in series. Each stripe
+* brings one more head (0.968 um of body at tt), taken off the stripe lengths.
 
 * fixed part, 0.75 R_M
 xrfx TOP f1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=73.63
-xrfh f1 s5 VSS sky130_fd_pr__res_high_po w=0.35 l=2572
+xrfh_1 f1 rfh_1 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_2 rfh_1 rfh_2 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_3 rfh_2 rfh_3 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_4 rfh_3 rfh_4 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_5 rfh_4 rfh_5 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_6 rfh_5 rfh_6 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_7 rfh_6 rfh_7 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_8 rfh_7 rfh_8 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_9 rfh_8 rfh_9 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_10 rfh_9 rfh_10 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_11 rfh_10 rfh_11 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_12 rfh_11 rfh_12 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_13 rfh_12 rfh_13 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_14 rfh_13 rfh_14 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_15 rfh_14 rfh_15 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_16 rfh_15 rfh_16 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_17 rfh_16 rfh_17 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_18 rfh_17 rfh_18 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_19 rfh_18 rfh_19 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_20 rfh_19 rfh_20 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_21 rfh_20 rfh_21 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_22 rfh_21 rfh_22 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_23 rfh_22 rfh_23 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_24 rfh_23 rfh_24 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_25 rfh_24 rfh_25 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_26 rfh_25 rfh_26 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_27 rfh_26 rfh_27 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_28 rfh_27 rfh_28 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_29 rfh_28 rfh_29 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
+xrfh_30 rfh_29 s5 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
 
 * 32 LSB
 xr5x s5 s5m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=24.96
-xr5h s5m s4 VSS sky130_fd_pr__res_high_po w=0.35 l=870.5
+xr5h_1 s5m r5h_1 VSS sky130_fd_pr__res_high_po w=0.35 l=86.18
+xr5h_2 r5h_1 r5h_2 VSS sky130_fd_pr__res_high_po w=0.35 l=86.18
+xr5h_3 r5h_2 r5h_3 VSS sky130_fd_pr__res_high_po w=0.35 l=86.18
+xr5h_4 r5h_3 r5h_4 VSS sky130_fd_pr__res_high_po w=0.35 l=86.18
+xr5h_5 r5h_4 r5h_5 VSS sky130_fd_pr__res_high_po w=0.35 l=86.18
+xr5h_6 r5h_5 r5h_6 VSS sky130_fd_pr__res_high_po w=0.35 l=86.18
+xr5h_7 r5h_6 r5h_7 VSS sky130_fd_pr__res_high_po w=0.35 l=86.18
+xr5h_8 r5h_7 r5h_8 VSS sky130_fd_pr__res_high_po w=0.35 l=86.18
+xr5h_9 r5h_8 r5h_9 VSS sky130_fd_pr__res_high_po w=0.35 l=86.18
+xr5h_10 r5h_9 s4 VSS sky130_fd_pr__res_high_po w=0.35 l=86.18
 xs5 s5 TRIM5 s4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 16 LSB
 xr4x s4 s4m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
-xr4h s4m s3 VSS sky130_fd_pr__res_high_po w=0.35 l=434.8
+xr4h_1 s4m r4h_1 VSS sky130_fd_pr__res_high_po w=0.35 l=86.185
+xr4h_2 r4h_1 r4h_2 VSS sky130_fd_pr__res_high_po w=0.35 l=86.185
+xr4h_3 r4h_2 r4h_3 VSS sky130_fd_pr__res_high_po w=0.35 l=86.185
+xr4h_4 r4h_3 r4h_4 VSS sky130_fd_pr__res_high_po w=0.35 l=86.185
+xr4h_5 r4h_4 s3 VSS sky130_fd_pr__res_high_po w=0.35 l=86.185
 xs4 s4 TRIM4 s3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 8 LSB
 xr3x s3 s3m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.263
-xr3h s3m s2 VSS sky130_fd_pr__res_high_po w=0.35 l=216.9
+xr3h_1 s3m r3h_1 VSS sky130_fd_pr__res_high_po w=0.35 l=71.655
+xr3h_2 r3h_1 r3h_2 VSS sky130_fd_pr__res_high_po w=0.35 l=71.655
+xr3h_3 r3h_2 s2 VSS sky130_fd_pr__res_high_po w=0.35 l=71.655
 xs3 s3 TRIM3 s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 4 LSB
 xr2x s2 s2m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.146
-xr2h s2m s1 VSS sky130_fd_pr__res_high_po w=0.35 l=108
+xr2h_1 s2m r2h_1 VSS sky130_fd_pr__res_high_po w=0.35 l=53.515
+xr2h_2 r2h_1 s1 VSS sky130_fd_pr__res_high_po w=0.35 l=53.515
 xs2 s2 TRIM2 s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 2 LSB
@@ -39,6 +86,4 @@ xr0x s0 s0m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8088
 xr0h s0m VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26.28
 xs0 s0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire load estimate, delete when drawn
-cwtop TOP VSS 10f
 .ends rref

@@ -59,13 +59,4 @@ xln2 o2 b3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 
 xbuf o2 VSS VSS VDD VDD CKV sky130_fd_sc_hd__buf_1
 
-* wire load estimates, delete when drawn
-cw1 a1 VSS 1f
-cw2 a2 VSS 1f
-cw3 a3 VSS 1f
-cwb1 b1 VSS 1f
-cwb2 b2 VSS 1f
-cwb3 b3 VSS 1f
-cwo1 o1 VSS 1f
-cwo2 o2 VSS 1f
 .ends vco
