@@ -2,7 +2,7 @@
 BLOCKS := spice/mirror.spice spice/rref.spice spice/csw.spice spice/amp.spice spice/vco.spice spice/core.spice
 PYTHON ?= python3
 
-.PHONY: all netlist gds lock blocks test check signoff clean
+.PHONY: all netlist gds layout-png lock blocks test check signoff clean
 all: netlist seq gds
 
 netlist: build/spice/core.spice
@@ -48,3 +48,7 @@ blocks: all
 	mkdir -p build
 	signoff sim signoff/eldtick.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 8 \
 	  --out build/signoff/blocks > build/blocks.txt 2>&1; status=$$?; cat build/blocks.txt; exit $$status
+
+# datasheet plot of the drawn core
+layout-png: gds
+	$(PYTHON_EXE) doc/layout.py
