@@ -99,26 +99,33 @@ def device_key(model, params, bias=""):
 
 # kit devices through Magic's generators
 
+def generator_call(key):
+    """Magic's generator and its arguments for one device size."""
+    model = key[0]
+    if kind(model) == "mos":
+        return model, f"w {key[1]} l {key[2]} nf 1 guard 1 topc 0 botc 1 viagt 100"
+    if kind(model) == "res":
+        return model + "_0p35", f"l {key[1]} nx 1 guard 1 viagt 100" + (" n_guard 1" if key[2] == "nwell" else "")
+    # A top-plate contact over 10 % of the plate keeps its fringe to the bottom plate
+    # near 8 fF; a full contact gives 54 fF on C_SW.
+    return model, f"w {key[1]} l {key[2]} ccov 10"
+
+
 def generate(keys):
     """Run Magic once for every size not built yet; return {key: gds path}."""
     folder = OUT / "devices"
     folder.mkdir(parents=True, exist_ok=True)
-    files = {key: folder / ("dev_" + "_".join(str(part).replace(".", "p").replace("sky130_fd_pr__", "")
-                                            for part in key if part) + ".gds") for key in keys}
+    files = {}
+    for key in keys:
+        model, args = generator_call(key)
+        stem = model.replace("sky130_fd_pr__", "") + "_" + "_".join(args.split()[1::2])
+        files[key] = folder / (stem.replace(".", "p") + ".gds")
     todo = [key for key in keys if not files[key].exists()]
     if todo:
         lines = []
         for key in todo:
-            model = key[0]
-            name = files[key].stem
-            if kind(model) == "mos":
-                args = f"w {key[1]} l {key[2]} nf 1 guard 1 topc 0 botc 1 viagt 100"
-            elif kind(model) == "res":
-                args = f"l {key[1]} nx 1 guard 1 viagt 100" + (" n_guard 1" if key[2] == "nwell" else "")
-                model = model + "_0p35"
-            else:
-                args = f"w {key[1]} l {key[2]}"
-            lines += [f"load {name}", "box 0 0 0 0",
+            model, args = generator_call(key)
+            lines += [f"load {files[key].stem}", "box 0 0 0 0",
                       f"magic::gencell sky130::{model} dev {args}",
                       "select top cell", f"gds write {files[key]}"]
         lines.append("quit -noprompt")
@@ -220,28 +227,28 @@ def plan(devices):
     rows.append([name for name in amp if name not in big and not name.startswith(("xamp.xm1", "xamp.xm2"))])
     rows.append(big + ["xamp.xm1", "xamp.xm2"])
 
-    # csw: drivers, then switches beside C_SW and C_H
-    csw = block("xcsw")
-    switches = ["xcsw.xsc", "xcsw.xsd", "xcsw.xsda", "xcsw.xss", "xcsw.xsdb", "xcsw.xsx"]
-    rows.append([name for name in csw if name not in switches and kind(devices[name][0]) == "mos"])
-    rows.append(switches + ["xcsw.xcsw", "xcsw.xch"])
-
     # rref: trim switches under the grounded end, then the stripes in chain order
     rref = block("xrref")
     chain = [name for name in rref if kind(devices[name][0]) == "res"]
     rows.append([name for name in rref if name not in chain][::-1])
     rows.append(["dummy_res_high"] * 2 + chain + ["dummy_res_high"] * 2)
 
-    # mirror: bias resistor, taps, steering and cascodes, then the main legs
+    # csw: drivers, then switches beside C_SW and C_H, under the mirror's IC leg
+    csw = block("xcsw")
+    switches = ["xcsw.xsc", "xcsw.xsd", "xcsw.xsda", "xcsw.xss", "xcsw.xsdb", "xcsw.xsx"]
+    rows.append([name for name in csw if name not in switches and kind(devices[name][0]) == "mos"])
+    rows.append(switches + ["xcsw.xcsw", "xcsw.xch"])
+
+    # mirror: steering and cascodes next to csw, bias resistor, taps, then the main legs
     mirror = block("xmirror")
+    rows.append(["xmirror.xsc", "xmirror.xsr", "xmirror.xsrp", "xmirror.xip", "xmirror.xin",
+                 "xmirror.xc3", "xmirror.xc2", "xmirror.xc1"])
     stripes = [name for name in mirror if name.startswith("xmirror.xrb_")]
     rows.append(stripes + ["xmirror.xcg"])
     taps = [name for name in mirror if name.startswith(("xmirror.xtrunk", "xmirror.xtail", "xmirror.xrail",
                                                          "xmirror.xfold", "xmirror.xfloor", "xmirror.xreplica"))]
     for start in range(0, len(taps), 7):
         rows.append(taps[start:start + 7])
-    rows.append(["xmirror.xc1", "xmirror.xc2", "xmirror.xc3", "xmirror.xsc", "xmirror.xsr",
-                 "xmirror.xsrp", "xmirror.xip", "xmirror.xin"])
 
     # main legs common-centroid, ABC CBA, inside a ring of dummies
     rows.append(["dummy_unit"] * 8)
