@@ -1,6 +1,6 @@
 Eldtick sequencer count and reset testbench
 .include build/seq/seq.spice
-* the csw drivers that load the phases come with the core netlist of the run
+.include spice/csw.spice
 
 * CKV edges (10 to 90 %) and the source resistance at tt; eldtick.counter
 * passes each corner's values

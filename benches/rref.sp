@@ -3,6 +3,7 @@ Eldtick rref DC bench: R(code) and its temperature coefficient
 
 * TOP held at V_REF; R = V/I is steadier than a current drive on the xhigh body
 vtop top 0 0.4
+.include spice/rref.spice
 xdut top 0 trim0 trim1 trim2 trim3 trim4 trim5 rref
 
 * static TRIM pins through 10k

@@ -67,7 +67,9 @@ Plan
        and the relock is unbounded.
      - breaks reset
      - Every reset cuts the OTA off C_OUT and precharges VCTL.
-     - reset bench at ff_hot (pending)
+     - ``reset`` at ff_hot through ``make reset``: RST_N low for 5 ms after a lock,
+       then the time back within 1 % and the lowest VCTL in reset (README, Recorded
+       checks)
    * - 9
      - An exhaustive trim search locks 64 codes per corner.
      - CI time

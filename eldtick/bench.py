@@ -38,11 +38,12 @@ class Run:
         self.cpu_seconds = 0.0
         self.count = 0
 
-    def deck(self, template, params=None, restore=True, control=None, extra=None, edit=None):
+    def deck(self, template, params=None, restore=True, control=None, extra=None, edit=None, core=True):
         """Deck text from a template path, with .param overrides and the TC restore.
 
         `control` lines, where given, form the .control section (the template has
         none), and the restore goes at its start. `extra` lines join the circuit.
+        With `core` false the template brings its own block files instead of the run's netlist.
         """
         text = netlist.inline_includes(Path(netlist.ROOT, template).read_text())
         if edit:
@@ -56,7 +57,7 @@ class Run:
             body += list(extra or []) + [".control", "*@xhigh" if restore else "*", *control, ".endc", ".end"]
 
         own = "\n".join(body)
-        everything = self.netlist + own
+        everything = self.netlist + own if core else own
         cells = netlist.cells_used(everything) - netlist.defined_cells(everything)
         kit = netlist.kit_cells(cells) if cells else ""
 
@@ -64,9 +65,11 @@ class Run:
                if line.lower().startswith("x")]
         probe, restore_lines = [], []
         if restore:
-            probe, restore_lines, _ = netlist.xhigh_restore(self.netlist + own, top)
+            probe, restore_lines, _ = netlist.xhigh_restore(everything, top)
 
-        out = [title, f".include {self.header}", f".include {self.netlist_path}"]
+        out = [title, f".include {self.header}"]
+        if core:
+            out.append(f".include {self.netlist_path}")
         if kit:
             out.append("* kit cells of the levels above the core")
             out.append(kit)

@@ -1,12 +1,14 @@
 """Eldtick command benches. Usage: python3 -m eldtick.benches BENCH (run by signoff)."""
 
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from eldtick import netlist, sequencer
+from eldtick.netlist import ROOT
 from eldtick.bench import Run, need, show
 from eldtick.checks import check
 from eldtick.measure import box_tc_ppm, cycle_frequencies, lock_time, read_wrdata, rising_edges
@@ -34,17 +36,22 @@ PARALLEL = 3
 T_STARTUP = 2.1e-3         # startup run, from the start of the ramp
 STALL_HEADROOM = 0.5       # V_H at the IC branch's compliance, about VDD - 0.5 V
 STALL_SETTLE = 1e-3        # settling and lock test on top of the slew
+T_RESET = 5e-3             # RST_N low again after the first lock in the reset bench
+V_CENTRE = 1.8             # mid-level of the centred square at every corner
 LOCK_STOP = T_RELEASE + T_SETTLE + (2 * WINDOW + 2) / 60e3
 VECTORS = ["v(clk)", "v(xdut.xcore.vctl)", "v(xdut.xcore.vh)", "v(xdut.xcore.vref)", "i(vip)",
            "v(xdut.ckv)", "i(vpin)"]
 
 
-def csw_cap_line(text):
-    """The C_SW plate of the csw block, as a device line on node sw."""
-    for words in netlist.subcircuits(text).get("csw", []):
-        if "cap_mim_m3_1" in " ".join(words) and words[1].lower() == "sw":
-            return " ".join(["xcap", "plate", "0"] + words[3:])
-    raise RuntimeError("no cap_mim_m3_1 on node SW in subcircuit csw")
+def mim_lines(block, node):
+    """The MIM units of a block file on one node, as device lines on node plate."""
+    text = (ROOT / "spice" / f"{block}.spice").read_text()
+    lines = [" ".join([f"xcap{index}", "plate", "0"] + words[3:])
+             for index, words in enumerate(netlist.subcircuits(text).get(block, []))
+             if "cap_mim_m3_1" in " ".join(words).lower() and words[1].lower() == node.lower()]
+    if not lines:
+        raise RuntimeError(f"no cap_mim_m3_1 on node {node} in spice/{block}.spice")
+    return "\n".join(lines)
 
 
 def capacitance(run, line):
@@ -66,7 +73,7 @@ def capacitance(run, line):
 
 def ladder(run):
     """R_REF of every code at this corner, and over temperature at the default code."""
-    values = run.simulate(run.deck("benches/rref.sp"), "dc")
+    values = run.simulate(run.deck("benches/rref.sp", core=False), "dc")
     amps = np.array(need(values, *[f"itop_code{c}" for c in range(CODES)]))
     over_temp = -V_TOP / np.array(need(values, "itop_cold", "itop_room", "itop_hot"))
     return -V_TOP / amps, over_temp
@@ -86,7 +93,7 @@ def rref():
 
     # Spare range: how far each end of the ladder lies beyond the R that gives
     # 100 kHz with this corner's C_SW, by the ideal F = 1/(2 R C_SW).
-    c_sw = capacitance(run, csw_cap_line(run.netlist))
+    c_sw = capacitance(run, mim_lines("csw", "SW"))
     needed = TARGET_TAU / c_sw
     show("c_sw_pf", c_sw * 1e12)
     show("code_needed", float(np.interp(-needed, -ohms, np.arange(CODES))))
@@ -103,6 +110,11 @@ def r_at(ohms, over_temp, corner_temp, code, temp):
         return ohms[code]
     fit = np.polyfit(TC_TEMPS, over_temp, 2)
     return ohms[code] * np.polyval(fit, temp) / np.polyval(fit, corner_temp)
+
+
+def ring_node(text):
+    """The VCO's first ring node: a flat name on the extracted core, a path on the schematic."""
+    return "xvco_a1" if re.search(r"\bxvco_a1\b", text, re.I) else "xvco.a1"
 
 
 class Loop:
@@ -164,7 +176,7 @@ class Loop:
             else:
                 extra.append(f".ic v(xdut.xcore.vh)={v_ref:.4f}")
             # The ring's symmetric operating point does not start by itself.
-            extra.append(".ic v(xdut.xcore.xvco.a1)=0")
+            extra.append(f".ic v(xdut.xcore.{ring_node(self.run.netlist)})=0")
         else:
             raise ValueError(f"unknown start {start}")
         control = ["set num_threads=1"]
@@ -308,28 +320,60 @@ def lock():
     loop.report()
 
 
+def flat_core(text):
+    """True for an extracted core, whose devices sit in the core with no block instances."""
+    return all(netlist.instance_target(words).startswith("sky130_")
+               for words in netlist.subcircuits(text).get("core", []) if words[0].lower().startswith("x"))
+
+
 def power():
-    """Supply power while locked, with the transistor sequencer, and each block's share."""
+    """Supply power while locked, with the transistor sequencer, and each block's share.
+
+    On an extracted core the blocks have no supply pins of their own, so the split comes
+    from a run of the schematic beside it, with the event-driven sequencer.
+    """
     run = Run("power")
     ladder_values = ladder(run)
-    split, core_sources = netlist.split_supply(run.netlist, "core")
-    run.use_netlist(split, "power_split.spice")
     _, top_sources = netlist.split_supply((netlist.ROOT / "spice" / "eldtick.spice").read_text(), "eldtick")
-    probes = ([f"i(v.xdut.xcore.{name})" for name in core_sources]
-              + [f"i(v.xdut.{name})" for name in top_sources if name != "vsplit_xcore"])
-    loop = Loop(run, ladder_values, sequencer="transistor", probes=probes,
-                edit=lambda text: netlist.split_supply(text, "eldtick")[0])
-    trace = loop.locked("power")
+    top_probes = [f"i(v.xdut.{name})" for name in top_sources if name != "vsplit_xcore"]
+    split_top = lambda text: netlist.split_supply(text, "eldtick")[0]
+
+    blocks_run = run
+    if flat_core(run.netlist):
+        blocks_run = Run("power_blocks")
+        blocks_run.use_netlist((netlist.ROOT / "build" / "spice" / "core.spice").read_text(), "schematic.spice")
+    split, core_sources = netlist.split_supply(blocks_run.netlist, "core")
+    blocks_run.use_netlist(split, "power_split.spice")
+    core_probes = [f"i(v.xdut.xcore.{name})" for name in core_sources]
+
+    if blocks_run is run:
+        loop = Loop(run, ladder_values, sequencer="transistor", probes=core_probes + top_probes, edit=split_top)
+        trace = block_trace = loop.locked("power")
+    else:
+        loop = Loop(run, ladder_values, sequencer="transistor", probes=top_probes, edit=split_top)
+        block_loop = Loop(blocks_run, ladder_values, probes=core_probes, edit=split_top)
+        with ThreadPoolExecutor(2) as pool:
+            total = pool.submit(loop.locked, "power")
+            split_run = pool.submit(block_loop.locked, "power_blocks")
+            trace, block_trace = total.result(), split_run.result()
 
     current = trace.mean(trace.current)
     show("uw", current * trace.vdd * 1e6)
     show("i_na", current * 1e9)
-    for probe in probes:
-        block = probe.split(".")[-1].removesuffix(")").removeprefix("vsplit_x")
-        show(f"i_{block}_na", trace.mean(trace.vectors[probe]) * 1e9)
+    for probe in core_probes:
+        show(f"i_{block_name(probe)}_na", block_trace.mean(block_trace.vectors[probe]) * 1e9)
+    for probe in top_probes:
+        show(f"i_{block_name(probe)}_na", trace.mean(trace.vectors[probe]) * 1e9)
     show("freq_khz", trace.frequency() / 1e3)
     show("ckv_per_clk_min", min(trace.ckv_counts(trace.edges[-1 - 2 * WINDOW], trace.edges[-1])))
     loop.report()
+    if blocks_run is not run:
+        block_trace.show()
+        show("blocks_cpu_s", blocks_run.cpu_seconds, 3)
+
+
+def block_name(probe):
+    return probe.split(".")[-1].removesuffix(")").removeprefix("vsplit_x")
 
 
 def iref():
@@ -410,12 +454,12 @@ def line():
     loop.report()
 
 
-def ripple():
-    run = Run("ripple")
-    loop = Loop(run)
+def under_square(loop, label, vdd=None):
+    """Lock, then start the supply square: the mean frequency of the 20 cycles before it and
+    of the 20 after it starts."""
     t_square = LOCK_STOP
     # 20 cycles after the square at down to 60 kHz, the slowest code at ss_cold
-    trace = loop.simulate("ripple", t_square + 22 / 60e3, vsq=0.05, t_sq=t_square)
+    trace = loop.simulate(label, t_square + 22 / 60e3, vdd=vdd, vsq=0.05, t_sq=t_square)
     trace.lock_test(end=t_square)
     start = trace.edges[trace.edges <= t_square][-1]
     after = trace.edges[trace.edges >= start]
@@ -423,12 +467,45 @@ def ripple():
         raise RuntimeError(f"{len(after) - 1} cycles after the square starts, need 20")
     counts = trace.ckv_counts(after[0], after[20])
     if any(count != EDGES_PER_CYCLE for count in counts):
-        raise RuntimeError(f"ripple: CKV edges per CLK cycle under the square {counts}")
+        raise RuntimeError(f"{label}: CKV edges per CLK cycle under the square {counts}")
     before = trace.frequency(cycles=20, end=start)
     during = 20 / (after[20] - after[0])
+    return before, during
+
+
+def ripple():
+    run = Run("ripple")
+    loop = Loop(run)
+    before, during = under_square(loop, "ripple")
     show("f_before_khz", before / 1e3)
     show("f_after_khz", during / 1e3)
     show("shift_pct", abs(during - before) / before * 100)
+    loop.report()
+
+
+def centre_square(text):
+    """The template's square runs from 0 to vsq above VDD. A step of -vsq/2 at t_sq in
+    series centres it on VDD, and the supply before it stays clean."""
+    lines = text.splitlines()
+    found = [k for k, line in enumerate(lines) if line.lower().startswith("vsq vq vs pulse(0 {vsq} {t_sq}")]
+    if len(found) != 1:
+        raise ValueError("benches/loop.sp: no single 'vsq vq vs pulse(0 {vsq} {t_sq} ...' line to centre")
+    square = lines[found[0]]
+    lines[found[0]:found[0] + 1] = [
+        "vsq vq vcentre" + square[len("vsq vq vs"):],
+        "vcentre vcentre vs pwl(0 0 {t_sq} 0 {t_sq+1n} {-vsq/2})",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ripple_centred():
+    """The 50 mV square centred on 1.80 V at every corner, against the clean 1.80 V before it."""
+    run = Run("ripple_centred")
+    loop = Loop(run, edit=centre_square)
+    before, during = under_square(loop, "centred", vdd=V_CENTRE)
+    show("f_before_khz", before / 1e3)
+    show("f_after_khz", during / 1e3)
+    show("shift_pct", (during - before) / before * 100)
     loop.report()
 
 
@@ -499,21 +576,13 @@ def slew_seconds(volts, current, c_out, v_lock):
     return c_out * np.trapezoid(1 / amps, grid)
 
 
-def cout_line(text):
-    """C_OUT of the amp block, as a device line on node plate."""
-    for words in netlist.subcircuits(text).get("amp", []):
-        if "cap_mim_m3_1" in " ".join(words) and words[1].lower() == "vctl":
-            return " ".join(["xcap", "plate", "0"] + words[3:])
-    raise RuntimeError("no cap_mim_m3_1 on node VCTL in subcircuit amp")
-
-
 def stall():
     """From the worst state, VCTL at VSS, V_H high and RST_N high: the OTA slews C_OUT from
     VSS, so the bound is the slew time V_lock*C_OUT/I_max plus 1 ms."""
     run = Run("stall")
     loop = Loop(run)
     v_high = run.vdd - STALL_HEADROOM
-    c_out = capacitance(run, cout_line(run.netlist))
+    c_out = capacitance(run, mim_lines("amp", "VCTL"))
     volts, current, precharge = ota_path(loop, v_high, run.vdd - 0.3)
     expected = slew_seconds(volts, current, c_out, precharge) + STALL_SETTLE
     trace = loop.simulate("stall", expected * 1.4 + (2 * WINDOW + 2) / 60e3, start="stall", v_high=v_high)
@@ -536,9 +605,54 @@ def stall():
     loop.report()
 
 
+def hold_reset(t_low, t_high):
+    """Template edit that takes RST_N low again from t_low to t_high."""
+    def edit(text):
+        lines = text.splitlines()
+        found = [k for k, line in enumerate(lines)
+                 if line.lower().startswith("vpor porq 0 pwl(") and line.rstrip().endswith(")")]
+        if len(found) != 1:
+            raise ValueError("benches/loop.sp: no single 'vpor porq 0 pwl(...)' line for RST_N")
+        line = lines[found[0]].rstrip()
+        lines[found[0]] = (f"{line[:-1]} {t_low:.9g} {{vdd}} {t_low + 10e-9:.9g} 0 "
+                           f"{t_high:.9g} 0 {t_high + 10e-9:.9g} {{vdd}})")
+        return "\n".join(lines) + "\n"
+    return edit
+
+
+def reset():
+    """Lock, hold RST_N low for 5 ms, then release: the time until the frequency stays within
+    1 % of the lock before the reset."""
+    run = Run("reset")
+    t_low = LOCK_STOP
+    t_high = t_low + T_RESET
+    loop = Loop(run, edit=hold_reset(t_low, t_high))
+    trace = loop.simulate("reset", t_high + LOCK_STOP)
+    before = trace.lock_test(end=t_low)
+
+    # Without this, a CLK that never restarts would pass the lock test on the cycles
+    # before the reset.
+    restarted = trace.edges[trace.edges > t_high]
+    if len(restarted) < 2 * WINDOW + 1:
+        raise RuntimeError(f"reset: not locked, {max(len(restarted) - 1, 0)} CLK cycles after "
+                           "the second release")
+    final = trace.lock_test()
+
+    after = trace.edges[:-1] >= t_high
+    when = lock_time(trace.edges[1:][after], trace.freqs[after], before, 0.01, hold=WINDOW)
+    held = (trace.time >= t_low) & (trace.time <= t_high)
+    show("relock_ms", (when - t_high) * 1e3)
+    show("f_before_khz", before / 1e3)
+    show("final_khz", final / 1e3)
+    show("vctl_lock_v", trace.at(trace.vctl, t_low))
+    show("vctl_reset_min_v", float(trace.vctl[held].min()))
+    show("vctl_release_v", trace.at(trace.vctl, t_high))
+    loop.report()
+
+
 BENCHES = {"rref": rref, "lock": lock, "power": power, "iref": iref, "trim": trim, "tc": tc,
            "line": line, "ripple": ripple, "startup": startup, "step": step,
-           "stall": stall}
+           "stall": stall, "reset": reset, "ripple_centred": ripple_centred}
 
 
 def main(argv):

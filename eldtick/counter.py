@@ -53,7 +53,7 @@ def main():
         raise RuntimeError(f"no CKV edges for corner {run.corner}")
     rise, fall, resistance = CKV[run.corner]
     params = {"ckv_rise": f"{rise}n", "ckv_fall": f"{fall}n", "r_ckv": resistance}
-    run.simulate(run.deck("benches/counter.sp", params, restore=False), "count")
+    run.simulate(run.deck("benches/counter.sp", params, restore=False, core=False), "count")
 
     vdd = run.vdd
     middle = vdd / 2

@@ -94,7 +94,10 @@ def xhigh_restore(text, top_lines):
     B source, so we alter tc1 and tc2 of each body by hand, with tc1 taken at the
     corner's sheet resistance.
     """
+    # The kit's combined models draw the _0p35 cell that Magic extracts as a wrapper
+    # around the plain resistor, instance x0.
     paths = device_paths(text, top_lines, XHIGH)
+    paths += [f"{path}.x0" for path in device_paths(text, top_lines, XHIGH + "_0p35")]
     if not paths:
         raise ValueError("no res_xhigh_po below the bench's instances")
     circuit = [

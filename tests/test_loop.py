@@ -112,3 +112,17 @@ def test_own_check_passes_silently_and_fails_unlisted(capsys):
     with pytest.raises(SystemExit, match="nobench.nocheck: failed: broken"):
         check("nobench.nocheck", False, "broken")
     assert not listed("nobench.nocheck")
+
+
+def test_flat_core_and_ring_node():
+    from eldtick.benches import flat_core, ring_node
+    schematic = ".subckt core VDD VSS\nxvco VDD VSS vco\n.ends core\n"
+    extracted = ".subckt core VDD VSS\nX0 xvco_a2 xvco_a1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends core\n"
+    assert not flat_core(schematic) and flat_core(extracted)
+    assert ring_node(schematic) == "xvco.a1" and ring_node(extracted) == "xvco_a1"
+
+
+def test_mim_units_summed_from_the_block_file():
+    from eldtick.benches import mim_lines
+    assert len(mim_lines("amp", "VCTL").splitlines()) == 9
+    assert len(mim_lines("csw", "SW").splitlines()) == 1

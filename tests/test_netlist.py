@@ -1,6 +1,7 @@
 import pytest
 
-from eldtick.netlist import device_paths, inline_includes, logical_lines, subcircuits, xhigh_restore
+from eldtick.netlist import (device_paths, flatten, inline_includes, logical_lines, subcircuit_ports,
+                             subcircuits, xhigh_restore)
 
 NETLIST = """
 * two levels, one xhigh at each
@@ -60,3 +61,35 @@ def test_restore_with_no_xhigh_fails():
 def test_missing_include_fails(tmp_path):
     with pytest.raises(ValueError):
         inline_includes(".include nosuchfile.spice\n", base=tmp_path)
+
+
+EXTRACTED = """
+.subckt core VDD VSS TOP
+X0 TOP m VSS sky130_fd_pr__res_xhigh_po_0p35 l=10
+X1 m VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
+C0 TOP VSS 1f
+.ends core
+"""
+
+
+def test_restore_reaches_the_extracted_xhigh_body():
+    circuit, control, count = xhigh_restore(EXTRACTED, ["xdut vdd 0 top core"])
+    assert count == 1
+    assert any("@b.xdut.x0.x0.brbody[tc1]" in line for line in control)
+
+
+def test_flatten_names_nets_by_path():
+    devices = flatten(NETLIST, "top")
+    assert [path for path, *_ in devices] == ["xp.xr1", "xp.xr2", "xq.xr1", "xq.xr2", "xr3"]
+    path, model, nets, params = devices[2]
+    assert nets == ["n", "xq.m", "VSS"]
+    assert params == {"w": "0.35", "l": "10"}
+
+
+def test_flatten_refuses_a_wrong_port_count():
+    with pytest.raises(ValueError):
+        flatten(NETLIST + ".subckt bad A\nxp A pair\n.ends bad\n", "bad")
+
+
+def test_ports_in_order():
+    assert subcircuit_ports(NETLIST)["top"] == ["T", "VSS"]

@@ -139,6 +139,37 @@ of the architecture expects (−3.3 % and +3.5 %), and they are listed in signof
 They come from `signoff sim crossings/eldtick.toml trim --corner
 ff_hot_1v62,ff_passives_high,ss_passives_low` on commit 60ccceb.
 
+### Recorded checks
+
+Two checks that no row of the specification uses are kept as make targets and recorded
+here, so `signoff run` skips them. Both are command benches in `eldtick/benches.py` at
+the default code 38, and both give a figure only after their run passes the lock test.
+
+The reset bench locks the loop, pulls RST_N low for 5 ms and releases it again (review
+finding 8). Its figure is the time from that release until every CLK cycle stays within
+1 % of the frequency locked before the reset, and the run must pass the lock test again
+on its last window. The centred ripple bench puts the 50 mV, 1 MHz square of `ripple` on
+a 1.80 V supply at every corner, centred so that the supply swings from 1.775 to 1.825 V,
+whereas the square of `ripple` sits on top of the corner's supply. Its figure is the mean
+frequency of the 20 cycles after the square starts against the 20 cycles on the clean
+1.80 V before it.
+
+| Check | Corner | Figure | Limit or aim | Target |
+|---|---|---|---|---|
+| reset: back within 1 % after RST_N low for 5 ms (ms) | ff_hot | 0.083 | back within 1 %, the review's aim | `make reset` |
+| centred ripple: frequency shift (%) | tt | −0.0007 | none (supply_square allows 0.2 for the square on top of VDD) | `make ripple-centred` |
+| centred ripple: frequency shift (%) | ss_cold | +0.0016 | none | `make ripple-centred` |
+| centred ripple: frequency shift (%) | ff_hot | −0.0015 | none | `make ripple-centred` |
+
+In the reset run the loop locked at 129.84 kHz before the reset and at 129.83 kHz at the
+end. CLK stayed low while RST_N was low, and VCTL was held at the precharge (0.734 V)
+with a dip to 0.718 V for a fraction of a microsecond as RST_N fell, so VCTL does not run
+to a rail. The first CLK cycle after release was 5.3 % slow. The run simulated 6.6 ms
+and cost 1910 CPU-seconds (290 per simulated ms). The centred ripple runs cost 337, 308
+and 383 CPU-seconds at tt, ss_cold and ff_hot, locked at 101.27, 80.76 and 129.82 kHz.
+Both targets ran on the block files of commit f11463c, in which the wire loads left the
+schematic, which is why tt locks at 101.27 kHz here against 99.973 kHz above.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -163,15 +194,15 @@ ff_hot_1v62,ff_passives_high,ss_passives_low` on commit 60ccceb.
 | seq | rtl/seq.sv, synthesised by Yosys onto sky130_fd_sc_hd | benches/counter.sp through `eldtick.counter` |
 | eldtick | spice/eldtick.spice: core, seq and the CLK buffer | benches/loop.sp through `eldtick.benches` |
 
-The whole-loop benches (lock, power, iref, trim, tc, line, ripple, startup, step, stall)
-are command benches in `eldtick/benches.py`. Each builds its deck from benches/loop.sp
-and the netlist that signoff gives the run, puts the XSPICE sequencer of
-`eldtick/sequencer.py` in place of the synthesised cells (but for power), pins V_REF at
-the start, and restores res_xhigh_po's temperature coefficient on every instance it
-finds there (`eldtick/netlist.py`), since ngspice drops it. A run that fails the lock
-test, or whose V_REF is more than 1 % off, makes its bench exit non-zero. The bench's
-own checks (`counter.miscounts`, `amp.sign_faults`, `stall.bound`, `trim.code_response`)
-do the same unless signoff/pending lists them.
+The whole-loop benches (lock, power, iref, trim, tc, line, ripple, startup, step, stall,
+reset, ripple_centred) are command benches in `eldtick/benches.py`. Each builds its deck
+from benches/loop.sp and the netlist that signoff gives the run, puts the XSPICE
+sequencer of `eldtick/sequencer.py` in place of the synthesised cells (but for power),
+pins V_REF at the start, and restores res_xhigh_po's temperature coefficient on every
+instance it finds there (`eldtick/netlist.py`), since ngspice drops it. A run that fails
+the lock test, or whose V_REF is more than 1 % off, makes its bench exit non-zero. The
+bench's own checks (`counter.miscounts`, `amp.sign_faults`, `stall.bound`,
+`trim.code_response`) do the same unless signoff/pending lists them.
 
 The error budget is in doc/budget.rst and the review findings with their tests in
 doc/design_review.rst. Design failures met on the way are in doc/notes/.
@@ -198,5 +229,8 @@ uses them.
 (crossings/eldtick.toml), and `make mismatch` the block benches over 30 fixed seeds at
 tt (mismatch/blocks.toml). Neither is part of CI, and both record their figures in
 doc/crossings.md and doc/budget.rst.
+
+`make reset` and `make ripple-centred` run the recorded checks, about 32 and 7 minutes on
+one and three cores. Neither is part of CI.
 
 `make gmid` writes the gm/ID tables used for sizing to build/gmid/.
