@@ -36,6 +36,7 @@ VIA2_PAD_X, VIA2_PAD_Y = 0.28, 0.37   # via2 0.2, met2 0.04 across and 0.085 alo
 STUB = 0.14
 TRACK = 0.4
 TRACK_PITCH = 0.8
+RING_PITCH = 1.4            # less coupling on the VCO's nodes, a few fF each
 M4_STUB = 0.4
 TRUNK = 0.3
 TRUNK_PITCH = 0.9
@@ -43,7 +44,8 @@ M2_SPACE = 0.14
 CHANNEL_MARGIN = 0.8
 MIM_MARGIN = 1.8            # met3 1.34 from a MIM
 VIA2_SHARE = 0.8
-DEVICE_GAP = 1.4            # keeps nwells of different nets 1.27 apart
+WELL_GAP = 1.4              # nwells of different nets 1.27 apart
+TAP_GAP = 0.4               # guard taps 0.27 apart, p-tap 0.13 from nwell
 RES_GAP = 0.9               # rpm and urpm 0.84 apart
 
 SHIELDED = ("VREF", "VH")
@@ -211,11 +213,13 @@ def plan(devices):
     def block(prefix):
         return [name for name in names if name.startswith(prefix + ".")]
 
-    # vco: ring in order 3, 1, 2 so each node runs to its neighbour
+    # vco: the a1 buffer, then the ring in order 3, 1, 2, so that only a3 runs the length
     vco = block("xvco")
     ring = [f"xvco.x{kind}{stage}" for stage in (3, 1, 2) for kind in ("q", "p", "n", "s")]
     rest = [name for name in vco if name not in ring and kind(devices[name][0]) != "mim"]
-    rows.append(ring + [name for name in rest if name.startswith(("xvco.xb", "xvco.xi"))])
+    buffer = ["xvco.xbn1", "xvco.xbn2", "xvco.xbp2", "xvco.xbp1"]
+    rows.append(buffer + ring + [name for name in rest if name.startswith(("xvco.xb", "xvco.xi"))
+                                 and name not in buffer])
     rows.append([name for name in rest if not name.startswith(("xvco.xb", "xvco.xi"))])
 
     # C_OUT, C_L and the bypass caps
@@ -349,7 +353,7 @@ class Layout:
             for name in row:
                 x0, y0, x1, y1 = self.footprint(name)
                 model = self.device(name)[0]
-                gap = RES_GAP if kind(model) == "res" and self.device(name)[1][2] != "VDD" else DEVICE_GAP
+                gap = self.gap(name, row[row.index(name) + 1] if row.index(name) + 1 < len(row) else None)
                 this_flip = flip and kind(model) == "res"
                 if kind(model) == "res":
                     flip = not flip
@@ -365,6 +369,29 @@ class Layout:
                 self.counts[name.split(".")[0] if "." in name else "dummies"] += 1
             self.row_pins.append(pins)
             self.row_spans.append((shapes, max(shape[4] for shape in shapes), x))
+
+    def well(self, name):
+        """Body net of a device drawn in its own nwell, or None."""
+        model, nets, params = self.device(name)
+        if kind(model) == "mos" and "pfet" in model:
+            return nets[3]
+        if kind(model) == "res" and nets[2] == "VDD":
+            return "VDD"
+        return None
+
+    def gap(self, left, right):
+        """Space between neighbours in a row."""
+        if right is None:
+            return WELL_GAP
+        kinds = {kind(self.device(left)[0]), kind(self.device(right)[0])}
+        if kinds & {"mim", "cell"}:
+            return WELL_GAP
+        wells = self.well(left), self.well(right)
+        if kinds == {"res"} and wells == (None, None):
+            return RES_GAP
+        if wells[0] and wells[1]:
+            return WELL_GAP
+        return TAP_GAP
 
     def channel_nets(self, index, direction):
         nets = []
@@ -407,18 +434,19 @@ class Layout:
         for index in range(len(self.rows)):
             near = MIM_MARGIN if any(kind(self.device(name)[0]) == "mim" for name in self.rows[index]) \
                 else CHANNEL_MARGIN
+            pitch = RING_PITCH if all(name.startswith("xvco.") for name in self.rows[index]) else TRACK_PITCH
             down = self.channel_nets(index, "down")
             y += CHANNEL_MARGIN
             for slot, (net, shield) in enumerate(reversed(down)):
-                self.tracks.append([net, snap(y + slot * TRACK_PITCH), index, "down", shield])
-            y += max(len(down) - 1, 0) * TRACK_PITCH + near
+                self.tracks.append([net, snap(y + slot * pitch), index, "down", shield])
+            y += max(len(down) - 1, 0) * pitch + near
             self.row_y.append(snap(y))
             y += self.row_spans[index][1]
             up = self.channel_nets(index, "up")
             y += near
             for slot, (net, shield) in enumerate(up):
-                self.tracks.append([net, snap(y + slot * TRACK_PITCH), index, "up", shield])
-            y += max(len(up) - 1, 0) * TRACK_PITCH + CHANNEL_MARGIN
+                self.tracks.append([net, snap(y + slot * pitch), index, "up", shield])
+            y += max(len(up) - 1, 0) * pitch + CHANNEL_MARGIN
         self.height = y
 
     def track_y(self, net, index, direction):
