@@ -2,7 +2,7 @@
 BLOCKS := spice/mirror.spice spice/rref.spice spice/csw.spice spice/amp.spice spice/vco.spice spice/core.spice
 PYTHON ?= python3
 
-.PHONY: all netlist gds layout-png lock blocks test check signoff clean
+.PHONY: all netlist gds layout-png lock blocks test check signoff signoff-models signoff-core clean
 all: netlist seq gds
 
 netlist: build/spice/core.spice
@@ -26,14 +26,19 @@ lock: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: signoff-models signoff-core
+
+signoff-models: all
 	signoff run signoff/eldtick.toml
 
-# what CI runs: unit tests, then signoff run on every bench at every corner beside the
-# block benches and own checks, then the open items
+signoff-core: all
+	signoff run signoff/core.toml
+
+# what CI runs: unit tests, then signoff run of both configurations beside the block
+# benches and own checks, then the open items
 check: all
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) --no-print-directory -j2 signoff blocks
+	$(MAKE) --no-print-directory -j3 signoff-models signoff-core blocks
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

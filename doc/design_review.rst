@@ -250,3 +250,40 @@ Locked first cut
      - The stall start must lock within its own slew time plus 1 ms; the 2 ms bound
        stays with the startup row.
      - ``stall`` at every corner prints ``lock_ms``, ``bound_ms`` and ``margin_ms``
+
+Drawn core
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 32
+     - Once the core's layout key is set, signoff hands every bench one flat
+       extracted ``core``, with devices renumbered and nets named x1_n. Benches that
+       look a block up in the run's netlist (R(code), C_SW, the power split, the xhigh
+       TC restore) stop, and Magic names the 0.35 µm xhigh body
+       sky130_fd_pr__res_xhigh_po_0p35.
+     - every extracted row fails
+     - R(code), C_SW, C_OUT and the counter's loads come from decks that include the
+       block files; the power split runs on the schematic beside the extracted total;
+       the restore also matches the _0p35 cell (its body is instance x0 in the kit's
+       combined models); the ring node is found by its label.
+     - each command bench through ``signoff sim`` on the output of ``signoff
+       extract signoff/core.toml``; unit tests in tests/test_netlist.py and
+       tests/test_loop.py
+   * - 33
+     - With the layout key set, the simulated netlist comes from the GDS. A fault
+       patched into spice/ alone changes nothing that is simulated, and under a layout
+       fault only nets labelled in the top cell keep their names.
+     - faults can't be caught
+     - layout/core.py reads the block files, so a patch to spice/ reaches the GDS
+       when the fault's build remakes both (``make netlist gds``); VREF, VH, VCTL, SW
+       and the ring node xvco_a1 are labelled in the core's top cell beside the ports
+     - the layout fault (tests/faults/layout_last_join.patch) caught by LVS in
+       ``signoff run signoff/core.toml``
