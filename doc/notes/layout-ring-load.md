@@ -2,7 +2,7 @@
 
 ## What we saw
 
-The extracted core locks at tt, but at ss_cold (−20 °C, 1.62 V) it never locks. In the lock bench on the extraction (`signoff sim` of the lock bench on the output of `signoff extract signoff/core.toml`, C_SW at 24.38 µm) VCTL climbed from the 0.96 V precharge to 1.50 V over 2 ms while CLK rose to 63.5 kHz and flattened there, with V_H still 0.11 V above V_REF. The schematic locks near 80 kHz at that corner. At tt the same run locked at 99.63 kHz with VCTL at 1.062 V against the 0.886 V precharge, so it started 75 % slow, against 5 % fast on the schematic.
+The extracted core locks at tt, but at ss_cold (−20 °C, 1.62 V) it never locks. In the lock bench on the extraction (`signoff sim` of the lock bench on the output of `signoff extract signoff/core.toml`, C_SW at 24.38 µm) VCTL climbed from 0.96 V at the first CLK edge to 1.50 V at 2 ms while CLK rose to 63.5 kHz and flattened there, with V_H still 0.11 V above V_REF. The schematic locks near 80 kHz at that corner. At tt the same run locked at 99.63 kHz with VCTL at 1.062 V against the 0.886 V precharge, so it started 75 % slow, against 5 % fast on the schematic.
 
 ## Cause
 
