@@ -34,7 +34,10 @@ near the lock voltage, below it at code 38 at every corner.
 
 ## Results
 
-All figures are schematic simulations, because the core is not drawn yet. Every loop
+The rows are judged on the schematic. The core is drawn (see Layout below) and its
+extraction meets the drawn core's own row, but it does not lock yet at ss_cold, so the
+rows stay on the schematic until the ring is redrawn (`extracted_rows` in
+signoff/pending). Every loop
 figure comes from a run that starts from the operating point in reset (or from the
 supply ramp), releases RST_N and passes the lock test: the last five CLK cycles within
 0.01 % of the five before, four VCO edges in each of those ten cycles, and V_REF within
@@ -170,6 +173,53 @@ and 383 CPU-seconds at tt, ss_cold and ff_hot, locked at 101.27, 80.76 and 129.8
 Both targets ran on the block files of commit f11463c, in which the wire loads left the
 schematic, which is why tt locks at 101.27 kHz here against 99.973 kHz above.
 
+## Layout
+
+![Drawn core](doc/layout.png)
+
+The core is drawn whole by one gdstk script, `layout/core.py` (`make gds`, written to
+build/gds/core.gds). It reads the five block files, asks Magic's sky130 generators for
+one cell of each device size, with its own guard ring of substrate or well taps, and
+places the devices in 22 rows. From the bottom they are the VCO, C_OUT in nine units
+with the VCO's rail cap, the amp, the R_REF trim switches and stripes, the csw drivers,
+the csw switches beside C_SW and C_H, the mirror's reset steering and cascodes, the bias
+resistor, the mirror's taps, and the three main legs. Each row of the main legs is ABC
+CBA, and a ring of shorted dummies surrounds the array. R_REF's stripes run in chain
+order with two dummies at each end, alternately flipped so that neighbouring stripes
+are joined head to head by short met2 links.
+
+Gates leave each device downwards and sources, drains and bodies upwards, on met2
+stubs to met3 tracks in a channel on each side of the row. A net on more than one track
+is joined by a met2 riser at the nearest free column. Ports and supplies run on met2
+trunks at the left edge, and V_REF and V_H run on trunks and tracks with VSS on both
+sides. Every port is labelled in the top cell, and so are VREF, VH, VCTL, SW and the
+ring node xvco_a1, which the benches probe.
+
+| Figure | Value | Run |
+|---|---|---|
+| size (µm) | 292.5 × 655.2 | `make gds` |
+| core.area_um2 | 191,663 | `signoff run signoff/core.toml` |
+| core.wiring_fF | 5,235 | `signoff run signoff/core.toml` |
+| devices placed | 283, of which 30 dummies | `make gds` |
+| core_lock_typical, extracted, tt, code 38 (kHz) | 96.42 (95 to 105) | lock bench on the extraction |
+| parasitic capacitance on SW, IC, d3 (fF) | 34.5, 9.2, 7.8 | extraction |
+| on V_H, V_REF, VCTL (fF) | 69.0, 58.8, 155.3 | extraction |
+| on the ring nodes a1, a2, a3 (fF) | 14.3, 11.1, 13.9 | extraction |
+
+DRC (the kit's KLayout deck and Magic's rules), LVS and PEX pass in `signoff run
+signoff/core.toml`, which also plants a layout fault (tests/faults/layout_last_join.patch,
+one stripe join of the bias resistor left out) and sees LVS refuse it. The extracted
+figures come from `signoff sim` of the lock bench on the netlist that `signoff extract
+signoff/core.toml` writes, on commit f02c3af. The extracted lock runs 4.8 % below the
+101.27 kHz of the schematic at tt (the clean lock of the centred ripple run below),
+mostly from the 52 fF on SW, IC and d3 that charge with C_SW (4.1 % of its 1.245 pF). It cost 269 CPU-seconds per simulated ms,
+about what the schematic costs.
+
+The ring nodes are the open problem. They carry several times the gate capacitance of
+the ring itself, so the extracted VCO tops out near 254 kHz at ss_cold and the loop
+there stops at 63.5 kHz (doc/notes/layout-ring-load.md). The layout notes in doc/notes/
+(layout-*.md) give each DRC, LVS and extraction failure met on the way.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -190,7 +240,7 @@ schematic, which is why tt locks at 101.27 kHz here against 99.973 kHz above.
 | csw | spice/csw.spice | benches/csw.sp, benches/window.sp (C_SW' and δ over temperature) |
 | amp | spice/amp.spice | benches/amp.sp, with benches/amp_sign.py on its output |
 | vco | spice/vco.spice | benches/vco.sp |
-| core | spice/core.spice, the five blocks | |
+| core | spice/core.spice, the five blocks; drawn by layout/core.py | `signoff/core.toml`: DRC, LVS, PEX and the lock on the extraction |
 | seq | rtl/seq.sv, synthesised by Yosys onto sky130_fd_sc_hd | benches/counter.sp through `eldtick.counter` |
 | eldtick | spice/eldtick.spice: core, seq and the CLK buffer | benches/loop.sp through `eldtick.benches` |
 
@@ -209,8 +259,9 @@ doc/design_review.rst. Design failures met on the way are in doc/notes/.
 
 ## Use
 
-The project needs the `signoff` command, ngspice, Yosys, the sky130A PDK under
-$PDK_ROOT, and Python 3.11 with numpy and pytest (`python3 -m pip install numpy pytest`).
+The project needs the `signoff` command, ngspice, Yosys, Magic, the sky130A PDK under
+$PDK_ROOT, and Python 3.11 with numpy, pytest and gdstk (`python3 -m pip install numpy
+pytest gdstk`). The layout plot needs the klayout module of $PYTHON_EXE.
 Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on the open list in `signoff/pending`.
 
@@ -219,7 +270,9 @@ make lock     # the whole circuit locking at tt: frequency, drift, CPU cost, the
 make check    # unit tests, signoff run on every bench at every corner, open items (what CI runs)
 ```
 
-`make check` runs `signoff run` and `make blocks` side by side. `make blocks` runs the
+`make gds` draws the core and `make layout-png` redraws doc/layout.png from it.
+`make check` runs `signoff run` of signoff/eldtick.toml and of signoff/core.toml and
+`make blocks` side by side. `make blocks` runs the
 block benches, the transistor sequencer (`counter`) and the start from the worst state
 (`stall`) at the three corners, writes their figures to build/blocks.txt and fails when
 a bench fails. `signoff run` skips these benches, because no row of the specification
