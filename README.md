@@ -211,12 +211,12 @@ signoff/core.toml`, which also plants a layout fault (tests/faults/layout_last_j
 one stripe join of the bias resistor left out) and sees LVS refuse it. The extracted
 figures come from `signoff sim` of the lock bench on the netlist that `signoff extract
 signoff/core.toml` writes, on commit f02c3af. The extracted lock runs 4.8 % below the
-101.27 kHz of the schematic at tt (the clean lock of the centred ripple run below),
+101.27 kHz of the schematic at tt (the clean lock of the centred ripple run above),
 mostly from the 52 fF on SW, IC and d3 that charge with C_SW (4.1 % of its 1.245 pF). It cost 269 CPU-seconds per simulated ms,
 about what the schematic costs.
 
-The ring nodes are the open problem. They carry several times the gate capacitance of
-the ring itself, so the extracted VCO tops out near 254 kHz at ss_cold and the loop
+The ring nodes are the open problem. They carry 11 to 14 fF of wiring each, against the
+1 fF wire loads the schematic had, so the extracted VCO tops out near 254 kHz at ss_cold and the loop
 there stops at 63.5 kHz (doc/notes/layout-ring-load.md). The layout notes in doc/notes/
 (layout-*.md) give each DRC, LVS and extraction failure met on the way.
 

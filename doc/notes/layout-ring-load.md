@@ -6,7 +6,7 @@ The extracted core locks at tt, but at ss_cold (−20 °C, 1.62 V) it never lock
 
 ## Cause
 
-The ring runs at a few nA, and its nodes carry little gate capacitance of their own. The extraction puts 11 to 14 fF of wiring on each ring node (a1 14.3 fF, a2 11.1 fF, a3 13.9 fF), several times the 1 fF wire loads the schematic carried, so at ss_cold the VCO tops out near 254 kHz, under the 320 kHz that four VCO periods a CLK cycle need.
+The ring runs at a few nA from its starve devices, so its frequency goes as the inverse of its node capacitance. The extraction puts 11 to 14 fF of wiring on each ring node (a1 14.3 fF, a2 11.1 fF, a3 13.9 fF), several times the 1 fF wire loads the schematic carried, so at ss_cold the VCO tops out near 254 kHz, under the 320 kHz that four VCO periods a CLK cycle need.
 
 ## Tried
 
