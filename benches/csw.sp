@@ -36,7 +36,7 @@ xdut bvdd 0 IC VH SW PH_CHG PH_SHR PH_DIS csw
 
 .control
 set num_threads=1
-save v(vdd) v(CLKV) v(RST_N) v(PH_CHG) v(PH_SHR) v(PH_DIS) v(IC) v(VH) v(ts) v(xdut.sw)
+save v(vdd) v(CLKV) v(RST_N) v(PH_CHG) v(PH_SHR) v(PH_DIS) v(IC) v(VH) v(ts) v(SW)
 + v(xdut.enc) v(xdut.end) v(xdut.ens) v(xdut.ens_b) v(xdut.enx) i(vic) i(vblk)
 tran 1n 78u 0 0.2n
 let csw = @c.xdut.xcsw.c1[capacitance]
@@ -53,13 +53,13 @@ meas tran t_shr_off when v(PH_SHR)=$mid fall=7
 meas tran t_next when v(PH_CHG)=$mid rise=8
 meas tran t_shr_prev when v(PH_SHR)=$mid fall=6
 meas tran ic_avg avg i(vic) from=$&t_chg_on to=$&t_chg_off
-meas tran vsw_peak max v(xdut.sw) from=$&t_chg_on to=$&t_shr_on
+meas tran vsw_peak max v(SW) from=$&t_chg_on to=$&t_shr_on
 meas tran vh_before find v(VH) at=$&t_shr_on
 meas tran vh_after find v(VH) at=$&t_shr_off
 meas tran vh_prev find v(VH) at=$&t_shr_prev
 meas tran i_block avg i(vblk) from=$&t_chg_on to=$&t_next
 meas tran ic_max max v(IC) from=$&t_chg_on to=$&t_next
-meas tran sw_min min v(xdut.sw) from=$&t_chg_on to=$&t_next
+meas tran sw_min min v(SW) from=$&t_chg_on to=$&t_next
 meas tran ts_v find v(ts) at=$&t_shr_on
 let vh_v = vh_after
 let expected_v = ic_avg*5u/csw
