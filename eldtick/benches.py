@@ -28,6 +28,7 @@ T_RAMP = 10e-6
 T_POR = 300e-6             # pin table minimum, used where the start-up is judged
 T_RELEASE = 50e-9          # runs that start from the operating point in reset
 T_SETTLE = 600e-6          # release to lock from the precharge, slowest corner
+RUNAWAY_HEADROOM = 0.3      # VCTL this far below VDD ends a lock run; the OTA tops out 0.2 V below
 WINDOW = 5                 # cycles averaged for a locked frequency
 LOCK_DRIFT_PCT = 0.01      # lock test: last window against the one before
 VREF_ERROR_PCT = 1.0       # V_REF after release against I_REF*R(code)
@@ -148,7 +149,7 @@ class Loop:
         return text
 
     def simulate(self, label, t_stop, code=DEFAULT_CODE, temp=None, start="reset", vdd=None,
-                 v_high=None, **params):
+                 v_high=None, runaway=None, **params):
         """A run from reset (the operating point with RST_N low, released after 50 ns), from
         the 10 us supply ramp with the pin table's reset ("ramp"), or from the worst state
         with RST_N high, VCTL at VSS and V_H at v_high ("stall")."""
@@ -183,12 +184,18 @@ class Loop:
         if temp is not None:
             control.append(f"option temp = {temp:g}")
         vectors = VECTORS + self.probes
-        control += [f"save {' '.join(vectors)}",
-                    f"tran {T_STEP:g} {t_stop:g}",
+        control.append(f"save {' '.join(vectors)}")
+        if runaway is not None:
+            # A loop whose VCTL nears the top has run away, and the rest of the window
+            # with the VCO at its top takes longer than the bench may run, so the run ends.
+            control.append(f"stop when v(xdut.xcore.vctl) > {runaway:.3f}")
+        control += [f"tran {T_STEP:g} {t_stop:g}",
                     f"wrdata {label}.data {' '.join(vectors)}"]
         deck = self.run.deck("benches/loop.sp", params, control=control, extra=extra, edit=self.template)
         self.run.simulate(deck, label)
         time, values = read_wrdata(self.run.data(f"{label}.data"))
+        if runaway is not None and time[-1] < t_stop * 0.999:
+            raise RuntimeError(f"{label}: runaway, VCTL above {runaway:.3f} V at {time[-1] * 1e3:.4f} ms")
         trace = Trace(label, time, {name: values[1 + 2 * k] for k, name in enumerate(vectors)},
                       supply, release, self.r_ref(code, temp), self.r_ref(params["code_after"], temp),
                       float(params.get("t_step", 1)))
@@ -312,7 +319,7 @@ def lock():
     run = Run("lock")
     loop = Loop(run)
     # read at the end of the 2 ms that the startup row allows a part
-    trace = loop.simulate("lock", T_STARTUP, start="ramp")
+    trace = loop.simulate("lock", T_STARTUP, start="ramp", runaway=run.vdd - RUNAWAY_HEADROOM)
     show("freq_khz", trace.lock_test() / 1e3)
     show("vctl_v", trace.at(trace.vctl, trace.checked))
     show("vh_v", trace.at(trace.vh, trace.checked))

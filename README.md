@@ -45,39 +45,38 @@ supply ramp), releases RST_N and passes the lock test: the last five CLK cycles 
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| lock_typical (kHz, code 38) | 95 to 105, tt | 99.973 | | | met |
-| trimmed_frequency (%, 27 °C, 1.8 V) | ≤ 1 | 0.029 (code 38) | 0.461 (code 62) | 0.309 (code 3) | met |
-| iref_rejection (%) | ≤ 0.5 | 0.023 | 0.028 | 0.025 | met |
-| line_sensitivity (%/V) | ≤ 1 | 0.083 | 0.114 | 0.042 | met |
-| tc_box (ppm/°C) | ≤ 150 | 40.1 (code 38) | 59.8 (code 62) | 62.6 (code 4) | met |
-| tc_box_stretch (ppm/°C) | ≤ 60, tt | 40.1 | | | stretch, met |
-| supply_square (%) | ≤ 0.2 | 0.049 | 0.045 | 0.024 | met |
-| startup (ms) | ≤ 2 | 0.457 | 0.653 | 0.435 | met |
-| power (µW) | ≤ 1.5, tt | 0.743 | | | met |
-| power_budget (µW) | ≤ 0.76, tt | 0.743 | | | stretch, met |
-| step_overshoot (%) | ≤ 20 | 0.050 | 0.156 | 0.147 | met |
+| lock_typical (kHz, code 38) | 95 to 105, tt | 101.27 | | | met |
+| trimmed_frequency (%, 27 °C, 1.8 V) | ≤ 1 | 0.378 (code 36) | 0.441 (code 60) | 0.132 (code 1) | met |
+| iref_rejection (%) | ≤ 0.5 | 0.024 | 0.025 | 0.033 | met |
+| line_sensitivity (%/V) | ≤ 1 | 0.079 | 0.117 | 0.051 | met |
+| tc_box (ppm/°C) | ≤ 150 | 41.4 (code 36) | 61.8 (code 60) | 61.3 (code 1) | met |
+| tc_box_stretch (ppm/°C) | ≤ 60, tt | 41.4 | | | stretch, met |
+| supply_square (%) | ≤ 0.2 | 0.043 | 0.036 | 0.023 | met |
+| startup (ms) | ≤ 2 | 0.414 | 0.605 | 0.419 | met |
+| power (µW) | ≤ 1.5, tt | 0.728 | | | met |
+| power_budget (µW) | ≤ 0.76, tt | 0.728 | | | stretch, met |
+| step_overshoot (%) | ≤ 20 | 0.091 | 0.162 | 0.313 | met |
 | untrimmed_sigma, phase_margin, model_agreement | | | | | model not built |
 | logic_bench, logic_reset, flow_slack, flow_violations | | | | | not built |
 
-The figures are from the `signoff run` in the `.ci/run` of commit aa1b37b, which gave the
-same figures as the `signoff sim` runs of each bench at the three corners on commit
-60ccceb. lock_typical is from `signoff sim signoff/eldtick.toml lock --corner tt` after
-the lock bench was made to read the frequency at the end of the 2 ms start-up window
-(doc/notes/fault-runaway-loop.md). The tc bench trims with the code that R(code)
-predicts from one lock at 27 °C, so it can land one code away from the trim bench (4
-against 3 at ff_hot). The open items and the reason for each are in `signoff/pending`.
+The figures are from the `signoff run` in the `.ci/run` of commit f02c3af on a clean
+clone, the first with the wire loads out of the block files. The drawn core's own row,
+core_lock_typical, reads 96.42 kHz on the extraction at tt (Layout, below); no other row
+has an extracted figure yet. The tc bench trims with the code that R(code)
+predicts from one lock at 27 °C, so it can land one code away from the trim bench, as
+it did at ff_hot on an earlier commit; in this run both chose the same codes. The open items and the reason for each are in `signoff/pending`.
 
 Every run prints its pull-in, the first CLK cycle after release against the locked
-frequency. Released from the precharge, the loop starts 15 % slow at tt, 25 to 40 % slow
-at ss_cold and 13 to 23 % slow at ff_hot at code 38, and it takes 0.25 to 0.35 ms to pass
-the lock test. The codes near 3 at ff_hot lock below the precharge, so there the loop
-starts 8 to 11 % fast. Start-ups from the supply ramp lock 0.43 to 0.65 ms after the
-ramp starts, with RST_N released at 0.31 ms.
+frequency. Released from the precharge at code 38, the loop starts 4.7 % fast at tt,
+8.4 % slow at ss_cold and 4.8 % fast at ff_hot (the trim runs). At the trimmed codes it
+starts 6.4 % fast at tt, 25 % slow at ss_cold (code 60) and 36 % fast at ff_hot (code 1),
+because the precharge follows the process and not the trim. Start-ups from the supply
+ramp lock 0.41 to 0.60 ms after the ramp starts, with RST_N released at 0.31 ms.
 
 | Check | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| start from VCTL at VSS, V_H high, RST_N high: lock (ms) | 1.95 | 2.77 | 1.21 | `stall` |
-| its bound, slew V_lock·C_OUT/I_max plus 1 ms (ms) | 2.45 | 3.28 | 2.03 | `stall` |
+| start from VCTL at VSS, V_H high, RST_N high: lock (ms) | 1.93 | 2.84 | 1.18 | `stall` |
+| its bound, slew V_lock·C_OUT/I_max plus 1 ms (ms) | 2.41 | 3.26 | 2.00 | `stall` |
 | transistor sequencer on a PWL CKV: miscounts | 0 | 0 | 0 | `counter` |
 | CLK duty (%), shortest pulse (µs) | 50.0, 5.00 | 50.0, 5.00 | 50.0, 5.00 | `counter` |
 | OTA output sign faults, V_H from VSS to VDD | 0 | 0 | 0 | `amp` |
@@ -110,10 +109,10 @@ takes V_H to VDD − 0.5 V and VCTL to VSS with RST_N high, and its bound integr
 C_OUT/I over the OTA's output current measured along the way from VSS to the lock VCTL.
 
 The power bench keeps the transistor sequencer at tt and counts four VCO edges in every
-cycle of its window. Its 412.5 nA split into 328.1 nA for the mirror (I_REF and its
-copies, which feed the other blocks), 43.3 nA for the VCO, 18.4 nA for the sequencer,
-9.8 nA for the CLK buffer, 8.9 nA for the switch drivers and 4.0 nA for the OTA's output
-branch.
+cycle of its window. Its 404.5 nA split into 328.1 nA for the mirror (I_REF and its
+copies, which feed the other blocks), 35.9 nA for the VCO, 18.6 nA for the sequencer,
+9.9 nA for the CLK buffer, 7.9 nA for the switch drivers and 4.0 nA for the OTA's output
+branch (the CI run of commit f02c3af).
 
 Whole-loop runs simulate the synthesised sequencer gate for gate in XSPICE, with delays
 from the hd Liberty nearest the corner (`eldtick/sequencer.py`), because the kit's flops
