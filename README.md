@@ -82,7 +82,10 @@ ramp lock 0.41 to 0.60 ms after the ramp starts, with RST_N released at 0.31 ms.
 | OTA output sign faults, V_H from VSS to VDD | 0 | 0 | 0 | `amp` |
 
 Block benches at the three corners, from `make blocks` in the `.ci/run` of commit
-aa1b37b (recorded in doc/block-benches.txt):
+aa1b37b (recorded in doc/block-benches.txt), before the wire loads left the block files.
+The VCO is the block that moved most without them: in the `.ci/run` of commit f02c3af
+its floor and top are 237 / 2303 kHz at tt, 156 / 1024 kHz at ss_cold and 187 / 3055 kHz
+at ff_hot, with no monotonicity fault.
 
 | Block | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -104,7 +107,8 @@ The decoded discharge and charge phases overlap by under 0.08 ns at the sequence
 output. The csw drivers let the charge switch close while SW is still held at VSS, so
 at most 8 aC of IC goes to VSS, under 2 parts in 10⁵ of the window's charge.
 
-The stall, counter and amp figures are from the same `make blocks` run. The stall start
+The counter and amp figures are from the same `make blocks` run, and the stall figures
+from the one of commit f02c3af. The stall start
 takes V_H to VDD − 0.5 V and VCTL to VSS with RST_N high, and its bound integrates
 C_OUT/I over the OTA's output current measured along the way from VSS to the lock VCTL.
 
@@ -117,12 +121,14 @@ branch (the CI run of commit f02c3af).
 Whole-loop runs simulate the synthesised sequencer gate for gate in XSPICE, with delays
 from the hd Liberty nearest the corner (`eldtick/sequencer.py`), because the kit's flops
 lose their state when ngspice steps long (doc/notes/seq-gear-trtol.md). A locked run then
-costs 207 CPU-seconds per simulated ms at tt (`cpu_s_per_ms` of the lock bench, which
-includes its operating point), and 240 to 300 in the other loop benches across the
+costs 251 to 288 CPU-seconds per simulated ms at tt (`cpu_s_per_ms` of the lock bench,
+which includes its operating point), and 190 to 330 in the other loop benches across the
 corners. The power bench, with the transistor sequencer under Gear, trtol = 0.2 and a
-20 ns step, costs 488. The whole `.ci/run` took 42 minutes on 8 cores, on a clean clone
-of commit 8396ab6 with an empty HOME: 36 minutes for the rows of `signoff run` with
-`make blocks` beside them, then 5.2 minutes for the planted fault.
+20 ns step, costs 508. In the `.ci/run` of commit f02c3af on a clean clone with an empty
+HOME, the rows of `signoff run` took 42 minutes with `make blocks` and the drawn core's
+configuration beside them (the core's lock on its extraction alone took 30 minutes under
+that load), and the planted OTA swap then ran into the lock bench's 30-minute limit
+(`eldtick:faults` in signoff/pending).
 
 ### Crossings
 
