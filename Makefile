@@ -2,8 +2,16 @@
 BLOCKS := spice/mirror.spice spice/rref.spice spice/csw.spice spice/amp.spice spice/vco.spice spice/core.spice
 PYTHON ?= python3
 
-.PHONY: all netlist gds layout-png lock blocks test check signoff signoff-models signoff-core clean
-all: netlist seq gds
+.PHONY: all deps netlist gds layout-png lock blocks test check signoff signoff-models signoff-core clean
+all: deps netlist seq gds
+
+# Python packages the scripts import
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlist: build/spice/core.spice
 
@@ -15,7 +23,7 @@ build/spice/core.spice: $(BLOCKS)
 # the drawn core, from the block files
 gds: build/gds/core.gds
 
-build/gds/core.gds: layout/core.py eldtick/netlist.py $(BLOCKS)
+build/gds/core.gds: layout/core.py eldtick/netlist.py $(BLOCKS) | deps
 	$(PYTHON) layout/core.py
 
 # the whole oscillator locking at tt: frequency, power and cost
@@ -23,7 +31,7 @@ lock: all
 	signoff sim signoff/eldtick.toml lock --corner tt
 	signoff sim signoff/eldtick.toml power --corner tt
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: signoff-models signoff-core
