@@ -56,7 +56,7 @@ include $(wildcard mk/*.mk)
 
 # Block benches, the transistor sequencer and the stall start at the three corners. No
 # row uses them, so signoff run skips them; a bench whose own check fails exits non-zero.
-BLOCK_BENCHES := mirror rref trimsw csw window amp vco counter stall
+BLOCK_BENCHES := mirror rref trimsw csw window amp vco vco_top counter stall
 blocks: all
 	mkdir -p build
 	signoff sim signoff/eldtick.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 8 \

@@ -98,8 +98,11 @@ class Run:
         self.netlist_path.write_text(text)
         self.netlist = text
 
-    def simulate(self, deck_text, label):
-        """Run ngspice on one deck in the bench folder; return the figures it echoed."""
+    def simulate(self, deck_text, label, stops=False):
+        """Run ngspice on one deck in the bench folder; return the figures it echoed.
+
+        With `stops`, a transient that a `stop when` condition ended is not an error.
+        """
         self.count += 1
         stem = f"{self.name}_{label}"
         path = self.folder / f"{stem}.sp"
@@ -114,6 +117,8 @@ class Run:
         self.cpu_seconds += usage.ru_utime + usage.ru_stime
         log = log_path.read_text(errors="replace")
         bad = [line for line in log.splitlines() if ERRORS.search(line.strip())]
+        if stops and re.search(r"condition met: stop", log):
+            bad = [line for line in bad if not re.fullmatch(r"tran simulation interrupted", line.strip())]
         if child.returncode != 0 or bad:
             detail = bad[0] if bad else f"exit {child.returncode}"
             raise RuntimeError(f"ngspice failed on {path.name}: {detail}")

@@ -28,7 +28,9 @@ T_RAMP = 10e-6
 T_POR = 300e-6             # pin table minimum, used where the start-up is judged
 T_RELEASE = 50e-9          # runs that start from the operating point in reset
 T_SETTLE = 600e-6          # release to lock from the precharge, slowest corner
-RUNAWAY_HEADROOM = 0.3      # VCTL this far below VDD ends a lock run; the OTA tops out 0.2 V below
+RUNAWAY_HEADROOM = 0.3     # VCTL this far below VDD ends a lock run; the OTA tops out 0.2 V below
+RUNAWAY_LOW = 0.45         # VCTL below this after release ends a lock run; lowest lock 0.73 V, ff_hot
+RUNAWAY_ARM = 20e-6        # after release, before the low stop counts
 WINDOW = 5                 # cycles averaged for a locked frequency
 LOCK_DRIFT_PCT = 0.01      # lock test: last window against the one before
 VREF_ERROR_PCT = 1.0       # V_REF after release against I_REF*R(code)
@@ -39,6 +41,8 @@ STALL_HEADROOM = 0.5       # V_H at the IC branch's compliance, about VDD - 0.5 
 STALL_SETTLE = 1e-3        # settling and lock test on top of the slew
 T_RESET = 5e-3             # RST_N low again after the first lock in the reset bench
 V_CENTRE = 1.8             # mid-level of the centred square at every corner
+TOP_SETTLE = 30e-6         # the forced VCTL and the ring's rail settle
+TOP_WINDOW = 30e-6         # CKV counted, 18 edges at 600 kHz
 LOCK_STOP = T_RELEASE + T_SETTLE + (2 * WINDOW + 2) / 60e3
 VECTORS = ["v(clk)", "v(xdut.xcore.vctl)", "v(xdut.xcore.vh)", "v(xdut.xcore.vref)", "i(vip)",
            "v(xdut.ckv)", "i(vpin)"]
@@ -186,19 +190,21 @@ class Loop:
         vectors = VECTORS + self.probes
         control.append(f"save {' '.join(vectors)}")
         if runaway is not None:
-            # A loop whose VCTL nears the top has run away, and the rest of the window
-            # with the VCO at its top takes longer than the bench may run, so the run ends.
-            control.append(f"stop when v(xdut.xcore.vctl) > {runaway:.3f}")
+            # A loop whose VCTL leaves the lock range has run away, and the rest of the
+            # window at the VCO's top or floor costs more than the bench may run, so the
+            # run ends there. The low stop waits for the precharge.
+            high, low = runaway
+            control.append(f"stop when v(xdut.xcore.vctl) > {high:.3f}")
+            control.append(f"stop when v(xdut.xcore.vctl) < {low:.3f} when time > {release + RUNAWAY_ARM:.6g}")
         control += [f"tran {T_STEP:g} {t_stop:g}",
                     f"wrdata {label}.data {' '.join(vectors)}"]
         deck = self.run.deck("benches/loop.sp", params, control=control, extra=extra, edit=self.template)
-        self.run.simulate(deck, label)
+        self.run.simulate(deck, label, stops=runaway is not None)
         time, values = read_wrdata(self.run.data(f"{label}.data"))
-        if runaway is not None and time[-1] < t_stop * 0.999:
-            raise RuntimeError(f"{label}: runaway, VCTL above {runaway:.3f} V at {time[-1] * 1e3:.4f} ms")
         trace = Trace(label, time, {name: values[1 + 2 * k] for k, name in enumerate(vectors)},
                       supply, release, self.r_ref(code, temp), self.r_ref(params["code_after"], temp),
                       float(params.get("t_step", 1)))
+        trace.ran_away = runaway is not None and time[-1] < t_stop * 0.999
         self.traces.append(trace)
         return trace
 
@@ -319,8 +325,22 @@ def lock():
     run = Run("lock")
     loop = Loop(run)
     # read at the end of the 2 ms that the startup row allows a part
-    trace = loop.simulate("lock", T_STARTUP, start="ramp", runaway=run.vdd - RUNAWAY_HEADROOM)
+    trace = loop.simulate("lock", T_STARTUP, start="ramp", runaway=(run.vdd - RUNAWAY_HEADROOM, RUNAWAY_LOW))
+    if trace.ran_away:
+        # A runaway is a result: the frequency where the loop left its range.
+        cycles = min(WINDOW, int(np.count_nonzero(trace.edges > trace.release)) - 1)
+        if cycles < 1:
+            raise RuntimeError(f"lock: runaway at {trace.time[-1] * 1e3:.4f} ms before a whole CLK cycle")
+        show("freq_khz", trace.frequency(cycles=cycles) / 1e3)
+        show("runaway", 1)
+        show("runaway_ms", trace.time[-1] * 1e3)
+        show("vctl_v", trace.vctl[-1])
+        show("vh_v", trace.vh[-1])
+        show("vref_v", trace.vref[-1])
+        show("cpu_s", run.cpu_seconds, 3)
+        return
     show("freq_khz", trace.lock_test() / 1e3)
+    show("runaway", 0)
     show("vctl_v", trace.at(trace.vctl, trace.checked))
     show("vh_v", trace.at(trace.vh, trace.checked))
     show("vctl_release_v", trace.at(trace.vctl, trace.release))
@@ -612,6 +632,25 @@ def stall():
     loop.report()
 
 
+def vco_top():
+    """The VCO with VCTL held at the highest the OTA gives with margin, by a source inside
+    the core on the VCTL net, against the 400 kHz that four VCO periods of 100 kHz need."""
+    run = Run("vco_top")
+    forced = run.vdd - RUNAWAY_HEADROOM
+    run.use_netlist(netlist.add_to_subcircuit(run.netlist, "core", f"vforce_vctl VCTL VSS {forced:.4f}"),
+                    "vco_top.spice")
+    loop = Loop(run)
+    trace = loop.simulate("top", T_RELEASE + TOP_SETTLE + TOP_WINDOW)
+    edges = trace.ckv_edges[trace.ckv_edges > T_RELEASE + TOP_SETTLE]
+    if len(edges) < 11:
+        raise RuntimeError(f"vco_top: {len(edges)} CKV edges in the {TOP_WINDOW * 1e6:g} us window")
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    show("vctl_v", forced)
+    show("ckv_khz", frequency / 1e3)
+    show("ratio", frequency / (EDGES_PER_CYCLE * TARGET_HZ))
+    show("cpu_s", run.cpu_seconds, 3)
+
+
 def hold_reset(t_low, t_high):
     """Template edit that takes RST_N low again from t_low to t_high."""
     def edit(text):
@@ -659,7 +698,7 @@ def reset():
 
 BENCHES = {"rref": rref, "lock": lock, "power": power, "iref": iref, "trim": trim, "tc": tc,
            "line": line, "ripple": ripple, "startup": startup, "step": step,
-           "stall": stall, "reset": reset, "ripple_centred": ripple_centred}
+           "stall": stall, "reset": reset, "ripple_centred": ripple_centred, "vco_top": vco_top}
 
 
 def main(argv):

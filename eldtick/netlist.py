@@ -199,6 +199,24 @@ def split_supply(text, subckt, supply="VDD"):
     return "\n".join(out) + "\n", [f"v{name}" for name in sources]
 
 
+def add_to_subcircuit(text, subckt, line):
+    """A netlist with one more element line at the end of subcircuit `subckt`."""
+    out, inside, added = [], False, 0
+    for old in text.splitlines():
+        words = old.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and words[1].lower() == subckt.lower():
+            inside = True
+        elif inside and keyword == ".ends":
+            inside = False
+            out.append(line)
+            added += 1
+        out.append(old)
+    if added != 1:
+        raise ValueError(f"subcircuit {subckt} found {added} times")
+    return "\n".join(out) + "\n"
+
+
 def subcircuit_ports(text):
     """{name: [ports]} for every .subckt in a netlist."""
     found = {}

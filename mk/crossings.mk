@@ -1,7 +1,7 @@
 # Block benches and the trim search at the crossings of the specification's ranges
 
 CROSSINGS_CONFIG := crossings/eldtick.toml
-CROSSINGS_CORNERS := ff_hot_1v62,ff_passives_high,ss_passives_low
+CROSSINGS_CORNERS := ff_hot_1v62,ff_passives_high,ss_passives_low,sf,fs
 CROSSINGS_BLOCKS := mirror rref csw amp vco
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_FIGURES ?= build/crossings.txt

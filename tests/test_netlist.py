@@ -1,6 +1,6 @@
 import pytest
 
-from eldtick.netlist import (device_paths, flatten, inline_includes, logical_lines, subcircuit_ports,
+from eldtick.netlist import (add_to_subcircuit, device_paths, flatten, inline_includes, logical_lines, subcircuit_ports,
                              subcircuits, xhigh_restore)
 
 NETLIST = """
@@ -93,3 +93,14 @@ def test_flatten_refuses_a_wrong_port_count():
 
 def test_ports_in_order():
     assert subcircuit_ports(NETLIST)["top"] == ["T", "VSS"]
+
+
+def test_line_added_inside_its_subcircuit():
+    text = add_to_subcircuit(NETLIST, "pair", "vforce m VSS 0.5")
+    assert subcircuits(text)["pair"][-1] == ["vforce", "m", "VSS", "0.5"]
+    assert ["vforce", "m", "VSS", "0.5"] not in subcircuits(text)["top"]
+
+
+def test_line_added_to_a_missing_subcircuit_fails():
+    with pytest.raises(ValueError):
+        add_to_subcircuit(NETLIST, "nokit_cell", "vforce m VSS 0.5")

@@ -243,8 +243,8 @@ there stops at 63.5 kHz (doc/notes/layout-ring-load.md). The layout notes in doc
 | mirror | spice/mirror.spice | benches/mirror.sp |
 | rref | spice/rref.spice | benches/rref.sp through `eldtick.benches rref` |
 | csw | spice/csw.spice | benches/csw.sp, benches/window.sp (C_SW' and δ over temperature) |
-| amp | spice/amp.spice | benches/amp.sp, with benches/amp_sign.py on its output |
-| vco | spice/vco.spice | benches/vco.sp |
+| amp | spice/amp.spice | benches/amp.sp, with benches/zero_figure.py on its sign faults |
+| vco | spice/vco.spice | benches/vco.sp, with benches/zero_figure.py on its monotonicity faults; `vco_top` on the core |
 | core | spice/core.spice, the five blocks; drawn by layout/core.py | `signoff/core.toml`: DRC, LVS, PEX and the lock on the extraction |
 | seq | rtl/seq.sv, synthesised by Yosys onto sky130_fd_sc_hd | benches/counter.sp through `eldtick.counter` |
 | eldtick | spice/eldtick.spice: core, seq and the CLK buffer | benches/loop.sp through `eldtick.benches` |
