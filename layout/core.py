@@ -26,8 +26,10 @@ MET1, VIA1 = (68, 20), (68, 44)
 MET2, VIA2 = (69, 20), (69, 44)
 MET3, VIA3 = (70, 20), (70, 44)
 MET4 = (71, 20)
-LABEL = {MET2: (69, 5), MET3: (70, 5)}
-PIN = {MET2: (69, 16), MET3: (70, 16)}
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+NWELL, TAP, LICON = (64, 20), (65, 44), (66, 44)
+NSDM, PSDM = (93, 44), (94, 20)
 
 # rules, rounded up
 GRID = 0.005
@@ -91,7 +93,7 @@ def kind(model):
 def device_key(model, params, bias=""):
     """One generated cell for each model and size."""
     if kind(model) == "mos":
-        return (model, params["w"], params["l"])
+        return (model, params["w"], params["l"]) + ((bias,) if bias else ())
     if kind(model) == "res":
         return (model, params["l"], bias)
     if kind(model) == "mim":
@@ -104,6 +106,10 @@ def device_key(model, params, bias=""):
 def generator_call(key):
     """Magic's generator and its arguments for one device size."""
     model = key[0]
+    if kind(model) == "mos" and key[3:] == ("bare",):
+        # A minimum gate contact instead of one along the whole gate takes about
+        # 0.25 fF off each ring node per long gate.
+        return model, f"w {key[1]} l {key[2]} nf 1 guard 0 topc 0 botc 1 polycov 10 viagate 10"
     if kind(model) == "mos":
         return model, f"w {key[1]} l {key[2]} nf 1 guard 1 topc 0 botc 1 viagt 100"
     if kind(model) == "res":
@@ -203,6 +209,448 @@ def mim_terminals(cell):
     }
 
 
+# VCO ring group
+
+RING_GROUP = "xvco.ring"
+RING_COLUMNS = [
+    # PMOS and NMOS left to right, and the side they align to
+    (["xp2"], ["xn2"], "right"),
+    (["xp3"], ["xn3"], "right"),
+    (["xp1"], ["xn1"], "left"),
+    (["xbp1", "xbp2"], ["xbn1", "xbn2"], "right"),
+    (["xip2"], ["xin2"], "right"),
+    (["xip3"], ["xin3"], "right"),
+    (["xlr1", "xlp1", "xlp2", "xlr2"], ["xln1", "xln2"], "centre"),
+]
+# The long starving devices get their own rows, above the PMOS and below the NMOS,
+# so that the inverters sit close together and the ring nodes stay short.
+RING_STARVE = {"q": ["xq2", "xq3", "xq1"], "s": ["xs2", "xs3", "xs1"]}
+RING_BUFFER = "xvco.xbuf"
+RING_MEMBERS = [f"xvco.{name}" for pmos, nmos, align in RING_COLUMNS for name in pmos + nmos] + \
+    [f"xvco.{name}" for row in RING_STARVE.values() for name in row] + [RING_BUFFER]
+
+# rows top to bottom, and the track zones between them
+RING_ROWS = ["q", "p", "n", "s"]
+RING_ZONES = [("q", "p"), ("p", "n"), ("n", "s")]
+ROW_UP = {"q": True, "p": True, "n": False, "s": False}      # rails above or below
+ROW_FLIP = {"q": True, "p": False, "n": True, "s": False}    # gate contacts up when flipped
+
+TAP_WIDTH = 0.17
+IMPLANT = 0.125             # select implant around a tap
+WELL_EDGE = 0.18            # nwell around an n-tap
+WELL_SPACE = 1.3
+TAP_CLEAR = 0.3             # device outline to tap strip
+DEVICE_GAP = 0.4            # lvtn 0.38 apart
+LICON_PITCH = 0.51
+LI_PITCH = 0.5
+TRACK_CLEAR = 0.3           # li1 track to a device outline
+LI_SPAN = 0.6               # li1 segments sharing a track
+STUB_WIDTH = 0.14
+M1_SPACE = 0.14
+LANDING_X, LANDING_Y = 0.23, 0.29
+CONFLICT = 0.4
+
+
+def group_members(name):
+    return RING_MEMBERS if name == RING_GROUP else [name]
+
+
+def bare_boxes(cell):
+    """Outline without the well, and the (li, met1) boxes of the left and right diffusion and the gate."""
+    shapes = [polygon.bounding_box() for polygon in cell.polygons
+              if (polygon.layer, polygon.datatype) not in (NWELL, (235, 4))]
+    outline = (min(b[0][0] for b in shapes), min(b[0][1] for b in shapes),
+               max(b[1][0] for b in shapes), max(b[1][1] for b in shapes))
+    found = {}
+    for layer in (LI, MET1):
+        boxes = sorted(layer_boxes(cell, layer), key=lambda b: b[1])
+        if len(boxes) != 3:
+            raise SystemExit(f"{cell.name}: {len(boxes)} boxes on {layer}")
+        left, right = sorted(boxes[1:], key=lambda b: b[0])
+        for role, found_box in (("gate", boxes[0]), ("left", left), ("right", right)):
+            found.setdefault(role, []).append(found_box)
+    return outline, {role: tuple(pair) for role, pair in found.items()}
+
+
+def moved(shape, x, y, flip):
+    """Box of a cell placed at (x, y), mirrored in y when flipped."""
+    x0, y0, x1, y1 = shape
+    if flip:
+        return (x + x0, y - y1, x + x1, y - y0)
+    return (x + x0, y + y0, x + x1, y + y1)
+
+
+class RingGroup:
+    """Ring, buffers, level shifter and CKV buffer drawn in their own frame.
+
+    From the top: starving PMOS with their gates up, the other PMOS with their
+    gates down, the NMOS mirrored with their gates up and the starving NMOS with
+    their gates down. Local nets run on li1 tracks in the zones between rows.
+    """
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.cell = gdstk.Cell("vco_ring")
+        self.pins = []
+        self.labels = {}
+        self.outside = self.outside_nets()
+        self.place_columns()
+        self.place_starve()
+        for row in RING_ROWS:
+            self.orient(self.rows[row])
+        self.zone = self.zone_pins()
+        self.assign_tracks()
+        self.stack()
+        self.draw()
+
+    def outside_nets(self):
+        nets = set(PORTS)
+        for name, (model, device_nets, params) in self.layout.devices.items():
+            if name not in RING_MEMBERS:
+                nets.update(device_nets)
+        return nets
+
+    def device(self, name):
+        model, nets, params = self.layout.devices[name]
+        outline, boxes = bare_boxes(self.layout.cells[name])
+        return {"name": name, "model": model, "drain": nets[0], "gate": nets[1], "source": nets[2],
+                "body": nets[3], "outline": outline, "boxes": boxes, "cell": self.layout.cells[name]}
+
+    # x placement
+
+    def place_columns(self):
+        self.rows = {row: [] for row in RING_ROWS}
+        self.regions = []
+        x = WELL_EDGE
+        well = None
+        for pmos, nmos, align in RING_COLUMNS:
+            pmos = [self.device(f"xvco.{name}") for name in pmos]
+            nmos = [self.device(f"xvco.{name}") for name in nmos]
+            body = pmos[0]["body"]
+            if body != well:
+                if well is not None:
+                    self.regions[-1][2] = x - DEVICE_GAP + TAP_CLEAR + TAP_WIDTH
+                    x = self.regions[-1][2] + 2 * WELL_EDGE + WELL_SPACE
+                self.regions.append([body, x, None])
+                x += TAP_WIDTH + TAP_CLEAR
+                well = body
+            widths = {side: self.width(devices) for side, devices in (("p", pmos), ("n", nmos))}
+            width = max(widths.values())
+            for side, devices in (("p", pmos), ("n", nmos)):
+                shift = {"left": 0, "right": width - widths[side], "centre": (width - widths[side]) / 2}[align]
+                self.line_up(devices, x + shift, side)
+            x += width + DEVICE_GAP
+        self.regions[-1][2] = x - DEVICE_GAP + TAP_CLEAR + TAP_WIDTH
+        self.right = self.regions[-1][2]
+
+    def width(self, devices):
+        return sum(d["outline"][2] - d["outline"][0] for d in devices) + DEVICE_GAP * (len(devices) - 1)
+
+    def line_up(self, devices, x, row):
+        for device in devices:
+            device["x"] = snap(x - device["outline"][0])
+            x += device["outline"][2] - device["outline"][0] + DEVICE_GAP
+            self.rows[row].append(device)
+
+    def place_starve(self):
+        """Starving rows end where the inverters they feed end, and the group widens to the left if needed."""
+        starve = {row: [self.device(f"xvco.{name}") for name in names] for row, names in RING_STARVE.items()}
+        nets = {device[role] for devices in starve.values() for device in devices for role in ("drain", "source")}
+        fed = [device for row in ("p", "n") for device in self.rows[row]
+               if {device["drain"], device["source"]} & (nets - self.outside)]
+        start = min(device["x"] + device["outline"][0] for device in fed)
+        end = max(device["x"] + device["outline"][2] for device in fed)
+        shift = snap(max(0.0, max(self.width(devices) for devices in starve.values()) - (end - start)))
+        for row in ("p", "n"):
+            for device in self.rows[row]:
+                device["x"] = snap(device["x"] + shift)
+        for region in self.regions:
+            region[2] = snap(region[2] + shift)
+            if region is not self.regions[0]:
+                region[1] = snap(region[1] + shift)
+        self.right = self.regions[-1][2]
+        for row, devices in starve.items():
+            self.line_up(devices, end + shift - self.width(devices), row)
+
+    def orient(self, row):
+        """Diffusion nets left and right: shared with a neighbour where they can be, else toward their other devices."""
+        centres = defaultdict(list)
+        for devices in self.rows.values():
+            for device in devices:
+                for role in ("drain", "gate", "source"):
+                    centres[device[role]].append((device["name"], device["x"]))
+        previous = None
+        for index, device in enumerate(row):
+            following = set()
+            if index + 1 < len(row):
+                following = {row[index + 1]["drain"], row[index + 1]["source"]}
+            options = [(device["source"], device["drain"]), (device["drain"], device["source"])]
+
+            def pull(net):
+                others = [x for name, x in centres[net] if name != device["name"]]
+                return sum(others) / len(others) - device["x"] if others and net not in self.outside else 0.0
+
+            device["left"], device["right"] = max(
+                options, key=lambda option: (2 * (option[0] == previous) + (option[1] in following),
+                                             pull(option[1]) - pull(option[0])))
+            previous = device["right"]
+
+    # local tracks
+
+    def zone_of(self, row, net):
+        """Index in RING_ZONES of the zone where a local net of a row is picked up."""
+        for index, (upper, lower) in enumerate(RING_ZONES):
+            if row in (upper, lower):
+                other = lower if row == upper else upper
+                if any(net in (d["drain"], d["gate"], d["source"]) for d in self.rows[other]):
+                    return index
+        raise SystemExit(f"ring group: {net} in row {row} has no partner row")
+
+    def zone_pins(self):
+        """(net, x, row, device, role, zone) of every local terminal that reaches a track."""
+        pins = []
+        for row in RING_ROWS:
+            devices = self.rows[row]
+            for index, device in enumerate(devices):
+                device["bar"] = set()
+                gate = device["boxes"]["gate"][1]
+                if device["gate"] not in self.outside:
+                    pins.append((device["gate"], device["x"] + (gate[0] + gate[2]) / 2, row, device, "gate",
+                                 self.zone_of(row, device["gate"])))
+                for role in ("left", "right"):
+                    net = device[role]
+                    neighbour = devices[index - 1] if role == "left" and index else \
+                        devices[index + 1] if role == "right" and index + 1 < len(devices) else None
+                    if net in self.outside:
+                        continue
+                    if neighbour and neighbour["right" if role == "left" else "left"] == net:
+                        device["bar"].add(role)
+                        continue
+                    pins.append((net, self.stub_x(device, role)[2], row, device, role, self.zone_of(row, net)))
+        return pins
+
+    def stub_x(self, device, role):
+        """Left, right and centre of a diffusion's met1 stub, clear of the gate's met1."""
+        pad = device["boxes"][role][1]
+        gate = device["boxes"]["gate"][1]
+        if role == "right":
+            left = max(pad[2] - STUB_WIDTH, gate[2] + M1_SPACE)
+            right = left + STUB_WIDTH
+        else:
+            right = min(pad[0] + STUB_WIDTH, gate[0] - M1_SPACE)
+            left = right - STUB_WIDTH
+        return device["x"] + left, device["x"] + right, device["x"] + (left + right) / 2
+
+    def assign_tracks(self):
+        """Tracks of each zone, numbered from the top; a net on the upper row's side of a crossing goes higher."""
+        spans = {}
+        zone_of_net = {}
+        for net, x, row, device, role, zone in self.zone:
+            if zone_of_net.setdefault(net, zone) != zone:
+                raise SystemExit(f"ring group: {net} in two zones")
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        above = defaultdict(set)
+        for net, x, row, device, role, zone in self.zone:
+            for other, other_x, other_row, other_device, other_role, other_zone in self.zone:
+                if zone == other_zone and row == RING_ZONES[zone][0] and other_row == RING_ZONES[zone][1] \
+                        and other != net and abs(x - other_x) < CONFLICT:
+                    above[other].add(net)
+        self.track_of = {}
+        self.track_count = [0] * len(RING_ZONES)
+        for zone in range(len(RING_ZONES)):
+            left = {net for net in spans if zone_of_net[net] == zone}
+            while left:
+                ready = sorted((net for net in left if above[net] <= set(self.track_of)), key=lambda net: spans[net])
+                if not ready:
+                    raise SystemExit(f"ring group: crossing stubs on {sorted(left)}")
+                end = None
+                for net in ready:
+                    if end is None or spans[net][0] - end >= LI_SPAN:
+                        self.track_of[net] = self.track_count[zone]
+                        end = spans[net][1]
+                left -= set(self.track_of)
+                self.track_count[zone] += 1
+        self.spans = spans
+        self.zone_of_net = zone_of_net
+
+    # y placement
+
+    def stack(self):
+        """Rows and zones from the bottom up. The NMOS line up their tops, the other rows their bottoms."""
+        y = IMPLANT
+        self.bottom = y
+        y += TAP_WIDTH + TAP_CLEAR
+        self.track_y = {}
+        self.row_edges = {}
+        for row in reversed(RING_ROWS):
+            devices = self.rows[row]
+            flip = ROW_FLIP[row]
+            # a flipped device spans y - outline[3] to y - outline[1]
+            heights = [d["outline"][3] - d["outline"][1] for d in devices]
+            tallest = max(heights, default=0.0)
+            for device in devices:
+                device["flip"] = flip
+                if row == "n":
+                    device["y"] = snap(y + tallest + device["outline"][1])     # tops in line
+                elif flip:
+                    device["y"] = snap(y + device["outline"][3])
+                else:
+                    device["y"] = snap(y - device["outline"][1])
+            self.row_edges[row] = (y, y + tallest)
+            y += tallest
+            zone = [index for index, (upper, lower) in enumerate(RING_ZONES) if lower == row]
+            if not zone:
+                continue
+            count = self.track_count[zone[0]]
+            if not count:
+                y += DEVICE_GAP
+                continue
+            lowest = y + TRACK_CLEAR
+            for net, track in self.track_of.items():
+                if self.zone_of_net[net] == zone[0]:
+                    self.track_y[net] = snap(lowest + (count - 1 - track) * LI_PITCH)
+            y = lowest + (count - 1) * LI_PITCH + TRACK_CLEAR
+        self.top = snap(y + TAP_CLEAR)
+
+    # drawing
+
+    def box(self, device, role, layer):
+        found = device["boxes"][role][0 if layer == LI else 1]
+        return moved(found, device["x"], device["y"], device["flip"])
+
+    def draw(self):
+        cell = self.cell
+        for row in RING_ROWS:
+            for device in self.rows[row]:
+                cell.add(gdstk.Reference(device["cell"], (device["x"], device["y"]), x_reflection=device["flip"]))
+
+        # tap rings, open toward the middle zone
+        well_bottom = self.row_edges["p"][0]
+        well_top = self.row_edges["n"][1]
+        self.ring(WELL_EDGE, self.right, self.bottom, well_top, PSDM, None)
+        for net, x0, x1 in self.regions:
+            self.ring(x0, x1, well_bottom, self.top + TAP_WIDTH, NSDM, net)
+            self.pins.append((net, x0 + TAP_WIDTH / 2, self.top + TAP_WIDTH / 2, "up", LI, "tap"))
+            self.pins.append((net, x1 - TAP_WIDTH / 2, self.top + TAP_WIDTH / 2, "up", LI, "tap"))
+        for x in (WELL_EDGE + TAP_WIDTH / 2, self.right - TAP_WIDTH / 2):
+            self.pins.append(("VSS", x, self.bottom + TAP_WIDTH / 2, "down", LI, "tap"))
+
+        straps = []
+        for row in RING_ROWS:
+            devices = self.rows[row]
+            for index, device in enumerate(devices):
+                # straps to the rail strip, bars to the neighbour
+                for role in ("left", "right"):
+                    local = self.box(device, role, LI)
+                    if device[role] in (device["body"], "VSS") and device[role] in self.outside:
+                        if ROW_UP[row]:
+                            rect(cell, LI, local[0], local[1], local[2], self.top + TAP_WIDTH / 2)
+                            straps.append((local[0], local[2], local[1], self.top))
+                        else:
+                            rect(cell, LI, local[0], self.bottom + TAP_WIDTH / 2, local[2], local[3])
+                            straps.append((local[0], local[2], self.bottom, local[3]))
+                    elif device[role] in self.outside:
+                        raise SystemExit(f"{device['name']}: {device[role]} leaves the ring group")
+                if "right" in device["bar"]:
+                    mine, theirs = self.box(device, "right", LI), self.box(devices[index + 1], "left", LI)
+                    low, high = max(mine[1], theirs[1]), min(mine[3], theirs[3])
+                    if high - low < 0.17:
+                        raise SystemExit(f"{device['name']}: no room for a bar")
+                    rect(cell, LI, mine[0], low, theirs[2], high)
+
+                # outside gates go straight to the channels
+                if device["gate"] in self.outside:
+                    gate = self.box(device, "gate", MET1)
+                    if ROW_UP[row]:
+                        self.pins.append((device["gate"], (gate[0] + gate[2]) / 2, gate[3] - VIA1_PAD / 2,
+                                          "up", MET1, "g"))
+                    else:
+                        self.pins.append((device["gate"], (gate[0] + gate[2]) / 2, gate[1] + VIA1_PAD / 2,
+                                          "down", MET1, "g"))
+
+        # stubs to the tracks
+        landings = defaultdict(list)
+        for net, x, row, device, role, zone in self.zone:
+            y = self.track_y[net]
+            pad = self.box(device, role, MET1)
+            if role == "gate":
+                left, right = x - STUB_WIDTH / 2, x + STUB_WIDTH / 2
+            else:
+                left, right, x = self.stub_x(device, role)
+                rect(cell, MET1, min(pad[0], left), pad[1], max(pad[2], right), pad[3])
+            rect(cell, MET1, left, min(y, pad[1]), right, max(y, pad[3]))
+            landings[net].append(x)
+            self.labels.setdefault(net, (x, y, MET1))
+
+        # landings of one net that nearly touch share a contact
+        for net, xs in landings.items():
+            y = self.track_y[net]
+            xs = sorted(xs)
+            groups = [[xs[0]]]
+            for x in xs[1:]:
+                if x - groups[-1][-1] < LANDING_X + M1_SPACE + 0.05:
+                    groups[-1].append(x)
+                else:
+                    groups.append([x])
+            for group in groups:
+                rect(cell, MET1, group[0] - LANDING_X / 2, y - LANDING_Y / 2, group[-1] + LANDING_X / 2, y + LANDING_Y / 2)
+                box(cell, MCON, (group[0] + group[-1]) / 2, y, 0.17, 0.17)
+            low, high = self.spans[net]
+            rect(cell, LI, low - 0.2, y - 0.085, high + 0.2, y + 0.085)
+            for x0, x1, y0, y1 in straps:
+                if y0 < y < y1 and x1 > low - 0.2 - 0.17 and x0 < high + 0.2 + 0.17:
+                    raise SystemExit(f"ring group: a rail strap crosses the {net} track")
+
+        self.draw_buffer()
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        self.outline = (x0, y0, x1, y1)
+
+    def ring(self, x0, x1, y0, y1, implant, well):
+        """Tap strips on three sides of a box with outer edges x0, x1 and y0, y1; open on the middle zone's side."""
+        cell = self.cell
+        closed = (x0, y0, x1, y0 + TAP_WIDTH) if well is None else (x0, y1 - TAP_WIDTH, x1, y1)
+        strips = [closed, (x0, y0, x0 + TAP_WIDTH, y1), (x1 - TAP_WIDTH, y0, x1, y1)]
+        for sx0, sy0, sx1, sy1 in strips:
+            rect(cell, TAP, sx0, sy0, sx1, sy1)
+            rect(cell, LI, sx0, sy0, sx1, sy1)
+            rect(cell, implant, sx0 - IMPLANT, sy0 - IMPLANT, sx1 + IMPLANT, sy1 + IMPLANT)
+        for sx0, sy0, sx1, sy1 in strips:
+            along = sx1 - sx0 > sy1 - sy0
+            start, stop = (sx0, sx1) if along else (sy0, sy1)
+            start, stop = start + TAP_WIDTH + 0.2, stop - TAP_WIDTH - 0.2
+            count = max(int((stop - start - 0.17) / LICON_PITCH) + 1, 1)
+            first = (start + stop) / 2 - (count - 1) * LICON_PITCH / 2
+            for step in range(count):
+                at = first + step * LICON_PITCH
+                if along:
+                    box(cell, LICON, at, (sy0 + sy1) / 2, 0.17, 0.17)
+                else:
+                    box(cell, LICON, (sx0 + sx1) / 2, at, 0.17, 0.17)
+        if well:
+            rect(cell, NWELL, x0 - WELL_EDGE, y0 - WELL_EDGE, x1 + WELL_EDGE, y1 + WELL_EDGE)
+
+    def draw_buffer(self):
+        """buf_1 to the right, its input on the o2 track through met1."""
+        cells = self.layout.cells
+        net = self.layout.devices[RING_BUFFER][1][0]
+        y = self.track_y[net]
+        last = max(pin[1] for pin in self.zone if pin[0] == net)
+        if any(pin[1] > last for pin in self.zone if pin[0] != net):
+            raise SystemExit(f"ring group: {net} can't reach the CKV buffer")
+        bx = snap(self.right + WELL_EDGE + WELL_SPACE + 0.46 + 0.19)
+        by = snap(y - 1.17)
+        self.cell.add(gdstk.Reference(cells["sky130_fd_sc_hd__tapvpwrvgnd_1"], (bx - 0.46, by)))
+        self.cell.add(gdstk.Reference(cells["sky130_fd_sc_hd__buf_1"], (bx, by)))
+        rect(self.cell, MET1, last, y - STUB_WIDTH / 2, bx + 0.275, y + STUB_WIDTH / 2)
+        box(self.cell, MET1, bx + 0.275, y, VIA1_PAD_X, VIA1_PAD)
+        box(self.cell, MCON, bx + 0.275, y, 0.17, 0.17)
+        model, nets, params = self.layout.devices[RING_BUFFER]
+        self.pins.append((nets[1], bx + 0.69, by, "down", MET1, "vgnd"))
+        self.pins.append((nets[4], bx + 0.69, by + 2.72, "up", MET1, "vpwr"))
+        self.pins.append((nets[5], bx + 1.14, by + 1.87, "up", LI, "x"))
+
+
 # placement plan, bottom row first
 
 def plan(devices):
@@ -213,14 +661,9 @@ def plan(devices):
     def block(prefix):
         return [name for name in names if name.startswith(prefix + ".")]
 
-    # vco: the a1 buffer, then the ring in order 3, 1, 2, so that only a3 runs the length
-    vco = block("xvco")
-    ring = [f"xvco.x{kind}{stage}" for stage in (3, 1, 2) for kind in ("q", "p", "n", "s")]
-    rest = [name for name in vco if name not in ring and kind(devices[name][0]) != "mim"]
-    buffer = ["xvco.xbn1", "xvco.xbn2", "xvco.xbp2", "xvco.xbp1"]
-    rows.append(buffer + ring + [name for name in rest if name.startswith(("xvco.xb", "xvco.xi"))
-                                 and name not in buffer])
-    rows.append([name for name in rest if not name.startswith(("xvco.xb", "xvco.xi"))])
+    # vco: ring, buffers, level shifter and CKV buffer in one group, bias above
+    rows.append([RING_GROUP])
+    rows.append([name for name in block("xvco") if name not in RING_MEMBERS and kind(devices[name][0]) != "mim"])
 
     # C_OUT, C_L and the bypass caps
     rows.append([f"xamp.xco_{unit}" for unit in range(1, 10)] + ["xvco.xcl"])
@@ -262,7 +705,8 @@ def plan(devices):
         rows.append(["dummy_unit", a, b, c, c2, b2, a2, "dummy_unit"])
     rows.append(["dummy_unit"] * 8)
 
-    placed = [name for row in rows for name in row if not name.startswith("dummy")]
+    placed = [member for row in rows for name in row for member in group_members(name)
+              if not member.startswith("dummy")]
     missing = sorted(set(names) - set(placed))
     doubled = sorted({name for name in placed if placed.count(name) > 1})
     if missing or doubled:
@@ -295,9 +739,12 @@ class Layout:
         keys = {}
         for row in self.rows:
             for name in row:
-                model, nets, params = self.device(name)
-                if kind(model) != "cell":
-                    keys[name] = device_key(model, params, "nwell" if kind(model) == "res" and nets[2] == "VDD" else "")
+                for member in group_members(name):
+                    model, nets, params = self.device(member)
+                    if kind(model) == "cell":
+                        continue
+                    bias = "nwell" if kind(model) == "res" and nets[2] == "VDD" else ""
+                    keys[member] = device_key(model, params, "bare" if name == RING_GROUP else bias)
         files = generate(sorted(set(keys.values())))
         for name, key in keys.items():
             self.cells[name] = device_cell(self.library, files[key])
@@ -306,14 +753,20 @@ class Layout:
             if cell.name in ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"):
                 self.library.add(cell)
                 self.cells[cell.name] = cell
+        if any(RING_GROUP in row for row in self.rows):
+            self.group = RingGroup(self)
 
     def device(self, name):
         if name.startswith("dummy"):
             return DUMMIES[name]
+        if name == RING_GROUP:
+            return ("group", [], {})
         return self.devices[name]
 
     def footprint(self, name):
         model, nets, params = self.device(name)
+        if name == RING_GROUP:
+            return self.group.outline
         if kind(model) == "cell":
             return (-0.46 - 0.19, -0.19, 1.38 + 0.19, 2.91)
         return outline(self.cells[name])
@@ -322,6 +775,8 @@ class Layout:
         """(net, x, y, direction, layer, role) in the device cell's frame."""
         model, nets, params = self.device(name)
         cell = self.cells.get(name)
+        if name == RING_GROUP:
+            return list(self.group.pins)
         if kind(model) == "mos":
             found = mos_terminals(cell)
             roles = ["d", "g", "s", "b"]
@@ -366,7 +821,7 @@ class Layout:
                         direction = "down" if direction == "up" else "up"
                     pins.append((net, origin_x + px, origin_y + py, direction, layer, name, role))
                 x = origin_x + x1 + gap
-                self.counts[name.split(".")[0] if "." in name else "dummies"] += 1
+                self.counts[name.split(".")[0] if "." in name else "dummies"] += len(group_members(name))
             self.row_pins.append(pins)
             self.row_spans.append((shapes, max(shape[4] for shape in shapes), x))
 
@@ -462,12 +917,26 @@ class Layout:
             base = self.row_y[index]
             for name, origin_x, origin_y, flip, size in shapes:
                 model = self.device(name)[0]
-                if kind(model) == "cell":
+                if name == RING_GROUP:
+                    self.copy_group(origin_x, base + origin_y)
+                elif kind(model) == "cell":
                     tap = self.cells["sky130_fd_sc_hd__tapvpwrvgnd_1"]
                     self.top.add(gdstk.Reference(tap, (origin_x - 0.46, base + origin_y)))
                     self.top.add(gdstk.Reference(self.cells[model], (origin_x, base + origin_y)))
                 else:
                     self.top.add(gdstk.Reference(self.cells[name], (origin_x, base + origin_y), x_reflection=flip))
+
+    def copy_group(self, x, y):
+        for polygon in self.group.cell.polygons:
+            self.top.add(polygon.copy().translate(x, y))
+        for reference in self.group.cell.references:
+            self.top.add(gdstk.Reference(reference.cell, (reference.origin[0] + x, reference.origin[1] + y),
+                                         x_reflection=reference.x_reflection))
+        self.group_origin = (x, y)
+
+        # no risers across the ring nodes
+        x0, y0, x1, y1 = self.group.outline
+        self.met2.append((x + x0, y + y0, x + x1, y + y1, None))
 
     def pin_xy(self, pin, index):
         return pin[1], self.row_y[index] + pin[2]
@@ -624,12 +1093,16 @@ class Layout:
                 y = max(track[1] for track in self.tracks if track[0] == net)
                 self.label(net, x, y, MET2)
                 continue
-            track = next(track for track in self.tracks if track[0] == net)
+            track = next((track for track in self.tracks if track[0] == net), None)
+            if track is None:
+                x, y, layer = self.group.labels[net]
+                self.label(net.replace(".", "_"), x + self.group_origin[0], y + self.group_origin[1], layer)
+                continue
             x = min(self.track_points[(net, round(track[1], 3))])
             self.label(net.replace(".", "_"), x, track[1], MET3)
 
     def label(self, text, x, y, layer):
-        size = TRUNK if layer == MET2 else TRACK
+        size = {MET1: STUB_WIDTH, MET2: TRUNK}.get(layer, TRACK)
         box(self.top, PIN[layer], x, y, size, size)
         self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
