@@ -28,9 +28,9 @@ T_RAMP = 10e-6
 T_POR = 300e-6             # pin table minimum, used where the start-up is judged
 T_RELEASE = 50e-9          # runs that start from the operating point in reset
 T_SETTLE = 600e-6          # release to lock from the precharge, slowest corner
-RUNAWAY_HEADROOM = 0.3     # VCTL this far below VDD ends a lock run; the OTA tops out 0.2 V below
-RUNAWAY_LOW = 0.45         # VCTL below this after release ends a lock run; lowest lock 0.73 V, ff_hot
-RUNAWAY_ARM = 20e-6        # after release, before the low stop counts
+VCTL_HEADROOM = 0.3        # highest VCTL asked of the OTA, below VDD; it tops out 0.2 V below
+RUNAWAY_SPAN = 0.2         # VCTL this far from the precharge ends a lock run, a factor 4 in F
+RUNAWAY_ARM = 20e-6        # after release, before the stops count
 WINDOW = 5                 # cycles averaged for a locked frequency
 LOCK_DRIFT_PCT = 0.01      # lock test: last window against the one before
 VREF_ERROR_PCT = 1.0       # V_REF after release against I_REF*R(code)
@@ -190,12 +190,12 @@ class Loop:
         vectors = VECTORS + self.probes
         control.append(f"save {' '.join(vectors)}")
         if runaway is not None:
-            # A loop whose VCTL leaves the lock range has run away, and the rest of the
-            # window at the VCO's top or floor costs more than the bench may run, so the
-            # run ends there. The low stop waits for the precharge.
-            high, low = runaway
-            control.append(f"stop when v(xdut.xcore.vctl) > {high:.3f}")
-            control.append(f"stop when v(xdut.xcore.vctl) < {low:.3f} when time > {release + RUNAWAY_ARM:.6g}")
+            # A loop whose VCTL leaves the precharge by far more than the pull-in needs
+            # has run away, and the rest of the window at the VCO's top costs more than
+            # the bench may run, so the run ends there.
+            armed = release + RUNAWAY_ARM
+            control.append(f"stop when v(xdut.xcore.vctl) > {runaway + RUNAWAY_SPAN:.4f} when time > {armed:.6g}")
+            control.append(f"stop when v(xdut.xcore.vctl) < {runaway - RUNAWAY_SPAN:.4f} when time > {armed:.6g}")
         control += [f"tran {T_STEP:g} {t_stop:g}",
                     f"wrdata {label}.data {' '.join(vectors)}"]
         deck = self.run.deck("benches/loop.sp", params, control=control, extra=extra, edit=self.template)
@@ -325,7 +325,9 @@ def lock():
     run = Run("lock")
     loop = Loop(run)
     # read at the end of the 2 ms that the startup row allows a part
-    trace = loop.simulate("lock", T_STARTUP, start="ramp", runaway=(run.vdd - RUNAWAY_HEADROOM, RUNAWAY_LOW))
+    v_precharge = precharge(loop)
+    show("precharge_v", v_precharge)
+    trace = loop.simulate("lock", T_STARTUP, start="ramp", runaway=v_precharge)
     if trace.ran_away:
         # A runaway is a result: the frequency where the loop left its range.
         cycles = min(WINDOW, int(np.count_nonzero(trace.edges > trace.release)) - 1)
@@ -583,14 +585,20 @@ def ota_path(loop, v_high, v_top):
     if not np.allclose(volts, points, atol=1e-4):
         raise RuntimeError("ota_path: the sweep points differ from those asked")
 
+    return volts, current, precharge(loop)
+
+
+def precharge(loop):
+    """VCTL in reset at the default code, from the operating point."""
+    params = {"code": DEFAULT_CODE, "code_after": DEFAULT_CODE, "v_start": loop.run.vdd,
+              "t_release": T_RELEASE, "rst_high": 0}
     control = ["set num_threads=1", "op", "let precharge = v(xdut.xcore.vctl)",
                'echo "precharge_v = $&precharge"']
     extra = [f".ic v(xdut.xcore.vref)={IR_A * loop.r_ref(DEFAULT_CODE):.4f}"]
-    params.update(rst_high=0)
-    precharge, = need(loop.run.simulate(loop.run.deck("benches/loop.sp", params, control=control,
-                                                      extra=extra, edit=loop.template), "precharge"),
-                      "precharge_v")
-    return volts, current, precharge
+    volts, = need(loop.run.simulate(loop.run.deck("benches/loop.sp", params, control=control,
+                                                  extra=extra, edit=loop.template), "precharge"),
+                  "precharge_v")
+    return volts
 
 
 def slew_seconds(volts, current, c_out, v_lock):
@@ -610,8 +618,8 @@ def stall():
     loop = Loop(run)
     v_high = run.vdd - STALL_HEADROOM
     c_out = capacitance(run, mim_lines("amp", "VCTL"))
-    volts, current, precharge = ota_path(loop, v_high, run.vdd - 0.3)
-    expected = slew_seconds(volts, current, c_out, precharge) + STALL_SETTLE
+    volts, current, v_precharge = ota_path(loop, v_high, run.vdd - VCTL_HEADROOM)
+    expected = slew_seconds(volts, current, c_out, v_precharge) + STALL_SETTLE
     trace = loop.simulate("stall", expected * 1.4 + (2 * WINDOW + 2) / 60e3, start="stall", v_high=v_high)
     final = trace.lock_test()
     when = lock_time(trace.edges[1:], trace.freqs, final, 0.01, hold=WINDOW)
@@ -627,7 +635,7 @@ def stall():
     show("slew_ms", slew * 1e3)
     show("bound_ms", bound * 1e3)
     show("margin_ms", (bound - when) * 1e3)
-    show("precharge_v", precharge)
+    show("precharge_v", v_precharge)
     check("stall.bound", when <= bound, f"locked at {when * 1e3:.3f} ms against {bound * 1e3:.3f} ms")
     loop.report()
 
@@ -636,7 +644,7 @@ def vco_top():
     """The VCO with VCTL held at the highest the OTA gives with margin, by a source inside
     the core on the VCTL net, against the 400 kHz that four VCO periods of 100 kHz need."""
     run = Run("vco_top")
-    forced = run.vdd - RUNAWAY_HEADROOM
+    forced = run.vdd - VCTL_HEADROOM
     run.use_netlist(netlist.add_to_subcircuit(run.netlist, "core", f"vforce_vctl VCTL VSS {forced:.4f}"),
                     "vco_top.spice")
     loop = Loop(run)

@@ -265,8 +265,10 @@ doc/design_review.rst. Design failures met on the way are in doc/notes/.
 ## Use
 
 The project needs the `signoff` command, ngspice, Yosys, Magic, the sky130A PDK under
-$PDK_ROOT, and Python 3.11 with numpy, pytest and gdstk (`python3 -m pip install numpy
-pytest gdstk`). The layout plot needs the klayout module of $PYTHON_EXE.
+$PDK_ROOT, and Python 3.11 with pip. The Python packages it imports (numpy, pytest and
+gdstk) are listed in requirements.txt, and every make target that builds installs them
+first through `make deps`, so a new machine needs no step of its own. The layout plot
+needs the klayout module of $PYTHON_EXE.
 Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on the open list in `signoff/pending`.
 
