@@ -43,6 +43,7 @@ T_RESET = 5e-3             # RST_N low again after the first lock in the reset b
 V_CENTRE = 1.8             # mid-level of the centred square at every corner
 TOP_SETTLE = 30e-6         # the forced VCTL and the ring's rail settle
 TOP_WINDOW = 30e-6         # CKV counted, 18 edges at 600 kHz
+TOP_RATIO = 1.5            # VCO top against the CKV of a 100 kHz lock
 LOCK_STOP = T_RELEASE + T_SETTLE + (2 * WINDOW + 2) / 60e3
 VECTORS = ["v(clk)", "v(xdut.xcore.vctl)", "v(xdut.xcore.vh)", "v(xdut.xcore.vref)", "i(vip)",
            "v(xdut.ckv)", "i(vpin)"]
@@ -655,8 +656,11 @@ def vco_top():
     frequency = (len(edges) - 1) / (edges[-1] - edges[0])
     show("vctl_v", forced)
     show("ckv_khz", frequency / 1e3)
-    show("ratio", frequency / (EDGES_PER_CYCLE * TARGET_HZ))
+    ratio = frequency / (EDGES_PER_CYCLE * TARGET_HZ)
+    show("ratio", ratio)
     show("cpu_s", run.cpu_seconds, 3)
+    check("vco_top.headroom", ratio >= TOP_RATIO,
+          f"CKV {frequency / 1e3:.1f} kHz at VCTL {forced:.3f} V, {ratio:.3f} times the 400 kHz needed")
 
 
 def hold_reset(t_low, t_high):
