@@ -56,11 +56,14 @@ include $(wildcard mk/*.mk)
 
 # Block benches, the transistor sequencer and the stall start at the three corners. No
 # row uses them, so signoff run skips them; a bench whose own check fails exits non-zero.
-BLOCK_BENCHES := mirror rref trimsw csw window amp vco vco_top counter stall
+BLOCK_BENCHES := mirror rref trimsw csw window amp vco counter stall
 blocks: all
 	mkdir -p build
-	signoff sim signoff/eldtick.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 8 \
-	  --out build/signoff/blocks > build/blocks.txt 2>&1; status=$$?; cat build/blocks.txt; exit $$status
+	{ signoff sim signoff/eldtick.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 8 \
+	    --out build/signoff/blocks; status=$$?; \
+	  signoff sim signoff/core.toml vco_top --corner tt,ss_cold,ff_hot -j 3 \
+	    --out build/signoff/blocks_core || status=1; exit $$status; } > build/blocks.txt 2>&1; \
+	  status=$$?; cat build/blocks.txt; exit $$status
 
 # datasheet plot of the drawn core
 layout-png: gds

@@ -287,3 +287,85 @@ Drawn core
        and the ring node xvco_a1 are labelled in the core's top cell beside the ports
      - the layout fault (tests/faults/layout_last_join.patch) caught by LVS in
        ``signoff run signoff/core.toml``
+
+Drawn core, second review
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 35
+     - The drawn ring was 3.3 to 3.6 times slower than the schematic one, because
+       each ring node carried 11 to 14 fF of channel wiring. The extracted loop could
+       not reach its frequency at ss_cold.
+     - blocks every extracted row at ss_cold
+     - the ring, its buffers, the level shifter and the CKV buffer drawn as one group
+       in shared tap rings, local nets on li1 and met1 (a1, a2, a3 at 3.83, 2.38 and
+       2.04 fF). The extracted loop locks at every corner, but the rows stay on the
+       schematic (``extracted_rows`` in ``signoff/pending``), and the replica resize
+       for the extracted lock waits for them. The top at ss_cold is 1.31 times the
+       need, not yet 1.5, and stays open with its tries
+     - ``vco_top`` on the extraction at three corners (``make blocks``), its
+       headroom check in ``signoff/pending``; doc/notes/layout-ring-load.md
+   * - 36
+     - The lock bench ended a runaway run with an error, so the planted OTA swap gave
+       no figure and was not caught.
+     - the faults check fails
+     - a lock run whose VCTL leaves the precharge by 0.2 V either way after release
+       ends and gives the mean frequency of its last whole cycles; the bench exits 0
+       and lock_typical fails
+     - the planted OTA swap in ``signoff run signoff/eldtick.toml``;
+       doc/notes/fault-runaway-loop.md
+   * - 37
+     - ``make lock`` and ``make check`` failed on a new machine without gdstk.
+     - a new user can't run the IP
+     - requirements.txt, installed by ``make deps``, a prerequisite of ``all``;
+       .ci/run keeps no pip step of its own
+     - ``.ci/run`` on a clean clone with gdstk removed first
+   * - 38
+     - The OTA's offset σ is 4.98 mV against its 2 mV share, so a 3σ part can't be
+       trimmed in at the slow and fast corners.
+     - yield
+     - not done yet; ``budget_offset_sigma`` in ``signoff/pending``
+     - ``make mismatch``
+   * - 39
+     - The counter bench drives the sequencer with CKV edges typed in from a vco run.
+     - a stale stimulus hides a miscount
+     - not done yet
+     - ``counter``
+   * - 40
+     - Giving every loop bench's runaway a figure would let the shift rows compare
+       stops, and a stop at the top alone misses a run that slides down.
+     - a broken loop could pass the shift rows
+     - only the lock bench stops, and in both directions
+     - the planted OTA swap slides down at every corner and is caught
+   * - 41
+     - The crossings configuration had no layout key and no sf or fs corner.
+     - the slow-NMOS process passes unseen
+     - sf and fs added to crossings/eldtick.toml, with the core's layout key, so its
+       benches on the core run on the extraction
+     - ``vco_top`` and ``trim`` in ``make crossings``
+   * - 42
+     - ``mono_faults`` was only printed, so a faster ring could bring back the dead
+       band and CI stay green.
+     - a ring that breaks monotonicity lands green
+     - ``vco.mono_faults`` fails the vco bench through benches/zero_figure.py when not
+       0, in ``make blocks`` and ``make crossings``
+     - ``vco`` at every corner
+   * - 43
+     - Forcing VCTL to VDD measures a top the loop never reaches.
+     - a ring with no usable headroom passes
+     - ``vco_top`` forces VCTL to VDD − 0.3 V
+     - ``vco_top``
+   * - 44
+     - The extracted lock took 30 minutes under CI's load while the models
+       configuration's lock bench had the default 30.
+     - a time-out fails lock_typical
+     - ``minutes = 60`` on the lock bench of signoff/eldtick.toml
+     - ``.ci/run``

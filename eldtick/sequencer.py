@@ -30,8 +30,14 @@ PORTS = {"clk_vco": "CLKV", "rst_n": "RST_N", "ph_chg": "PH_CHG", "ph_shr": "PH_
          "ph_dis": "PH_DIS", "clk_out": "CLKQ"}
 
 
+# The hd library is characterised at tt, ss and ff only, so the skewed processes of the
+# crossings take the typical tables.
+LIBERTY_PROCESS = {"sf": "tt", "fs": "tt"}
+
+
 def liberty_for(process, temp, vdd):
     """The hd Liberty of the process nearest in temperature, then in supply."""
+    process = LIBERTY_PROCESS.get(process, process)
     best = None
     for path in LIBERTY_DIR.glob(f"sky130_fd_sc_hd__{process}_*.lib"):
         match = re.fullmatch(rf"sky130_fd_sc_hd__{process}_(n?)(\d+)C_(\d)v(\d\d)\.lib", path.name)

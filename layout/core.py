@@ -201,8 +201,12 @@ def res_terminals(cell):
 
 
 def mim_terminals(cell):
-    metal = sorted(layer_boxes(cell, MET4), key=lambda b: b[2] - b[0])
-    strip, plate = metal[0], metal[-1]
+    # The top plate's contact lies over the plate and the bottom plate's strip beside it
+    # on the right. On a small cap the two are about as wide, so width can't tell them.
+    metal = sorted(layer_boxes(cell, MET4), key=lambda b: b[0] + b[2])
+    if len(metal) != 2:
+        raise SystemExit(f"{cell.name}: {len(metal)} met4 shapes, expected the plate contact and the strip")
+    plate, strip = metal
     return {
         "top": ((plate[0] + plate[2]) / 2, plate[1], "down", MET4),
         "bottom": ((strip[0] + strip[2]) / 2, strip[1], "down", MET4),
@@ -666,7 +670,8 @@ def plan(devices):
     rows.append([name for name in block("xvco") if name not in RING_MEMBERS and kind(devices[name][0]) != "mim"])
 
     # C_OUT, C_L and the bypass caps
-    rows.append([f"xamp.xco_{unit}" for unit in range(1, 10)] + ["xvco.xcl"])
+    rows.append([f"xamp.xco_{unit}" for unit in range(1, 10)]
+                + [name for name in block("xvco") if kind(devices[name][0]) == "mim"])
 
     # amp
     amp = [name for name in block("xamp") if kind(devices[name][0]) != "mim"]

@@ -2,7 +2,7 @@
 
 CROSSINGS_CONFIG := crossings/eldtick.toml
 CROSSINGS_CORNERS := ff_hot_1v62,ff_passives_high,ss_passives_low,sf,fs
-CROSSINGS_BLOCKS := mirror rref csw amp vco
+CROSSINGS_BLOCKS := mirror rref csw amp vco vco_top
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_FIGURES ?= build/crossings.txt
 

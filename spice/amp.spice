@@ -41,11 +41,10 @@ xpn REPLICA RSTB VCTL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 xpp REPLICA RST_N VCTL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * replica of the VCO's control follower on its floor diode
-* Both are the vco devices scaled to carry the 102 nA of reset at the drawn ring's
-* lock current density, so the precharge lands just below the extracted lock VCTL
-* (20 mV at tt, 2 mV at ff_hot, 62 mV at ss_cold, where the ring needs relatively more).
-xmr REPLICA REPLICA rs VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=8 ad=7.25 as=7.25 pd=51.58 ps=51.58
-xmd rs rs VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Both are the vco devices scaled to carry the 102 nA of reset at their lock current
+* density, so the precharge lands just below the lock VCTL and tracks PVT.
+xmr REPLICA REPLICA rs VSS sky130_fd_pr__nfet_01v8_lvt w=38 l=8 ad=11.02 as=11.02 pd=76.58 ps=76.58
+xmd rs rs VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * C_OUT, 10 pF in nine units
 xco_1 VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57

@@ -69,6 +69,8 @@ def test_missing_cell_and_arc_fail():
     ("ss", -20, 1.62, "sky130_fd_sc_hd__ss_n40C_1v60.lib"),
     ("ff", 85, 1.98, "sky130_fd_sc_hd__ff_100C_1v95.lib"),
     ("ff", 85, 1.62, "sky130_fd_sc_hd__ff_100C_1v65.lib"),
+    ("sf", 27, 1.8, "sky130_fd_sc_hd__tt_025C_1v80.lib"),
+    ("fs", 27, 1.8, "sky130_fd_sc_hd__tt_025C_1v80.lib"),
 ])
 def test_liberty_nearest_the_corner(process, temp, vdd, name):
     assert sequencer.liberty_for(process, temp, vdd).name == name

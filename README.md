@@ -34,10 +34,10 @@ near the lock voltage, below it at code 38 at every corner.
 
 ## Results
 
-The rows are judged on the schematic. The core is drawn (see Layout below) and its
-extraction meets the drawn core's own row, but it does not lock yet at ss_cold, so the
-rows stay on the schematic until the ring is redrawn (`extracted_rows` in
-signoff/pending). Every loop
+The rows are judged on the schematic. The core is drawn (see Layout below), and with
+the VCO ring drawn as one tight group its extraction locks at every corner, but the
+extracted rows are not all met yet, so the rows stay on the schematic
+(`extracted_rows` in signoff/pending, and Extracted below). Every loop
 figure comes from a run that starts from the operating point in reset (or from the
 supply ramp), releases RST_N and passes the lock test: the last five CLK cycles within
 0.01 % of the five before, four VCO edges in each of those ten cycles, and V_REF within
@@ -127,8 +127,32 @@ corners. The power bench, with the transistor sequencer under Gear, trtol = 0.2 
 20 ns step, costs 508. In the `.ci/run` of commit f02c3af on a clean clone with an empty
 HOME, the rows of `signoff run` took 42 minutes with `make blocks` and the drawn core's
 configuration beside them (the core's lock on its extraction alone took 30 minutes under
-that load), and the planted OTA swap then ran into the lock bench's 30-minute limit
-(`eldtick:faults` in signoff/pending).
+that load).
+
+### Extracted
+
+A `make check` with the layout key set in signoff/eldtick.toml (commit 64dbcce, with
+the replica resized as in doc/notes/amp-replica-extracted.md) ran for 50 minutes and
+was stopped. The figures it gave on the extracted core are below, beside the
+schematic's from the table above.
+
+| Row | Corner | Schematic | Extracted | Cause of the move |
+|---|---|---|---|---|
+| lock_typical (kHz) | tt | 101.27 | 96.43 | 34.5 fF on SW and 9.2 fF on IC charge with C_SW |
+| trimmed_frequency (%) | tt | 0.378 (code 36) | 0.269 (code 42) | the same wiring, taken up by the trim |
+| trimmed_frequency (%) | ss_cold | 0.441 (code 60) | 1.81 (code 63, 98.19 kHz) | the ladder ends, because C_SW is not re-centred for that wiring |
+| iref_rejection (%) | tt, ss_cold | 0.024, 0.025 | 0.087, 0.065 | |
+| line_sensitivity (%/V) | tt, ss_cold | 0.079, 0.117 | 0.161, 0.099 | |
+| supply_square (%) | tt, ss_cold | 0.043, 0.036 | 0.045, 0.135 | |
+| tc_box (ppm/°C) | tt, ff_hot | 41.4, 61.3 | 40.1 (code 42), 62.0 (code 10) | |
+
+At ff_hot the nominal run from reset failed the lock test (the last five cycles 0.0156 %
+off the five before at 122.69 kHz, with VCTL steady within 20 µV), so iref, line and
+ripple gave no figure there, and at ss_cold the −20 °C tc run was still settling at the
+end of its window. In a separate lock bench on the extraction (commit d8ca9e8, replica
+as in the block file) the loop locked at 96.43, 77.36 and 122.70 kHz at tt, ss_cold and
+ff_hot, with VCTL at 0.945, 1.113 and 0.780 V against precharges of 0.886, 1.017 and
+0.734 V.
 
 ### Crossings
 
@@ -184,46 +208,58 @@ schematic, which is why tt locks at 101.27 kHz here against 99.973 kHz above.
 
 The core is drawn whole by one gdstk script, `layout/core.py` (`make gds`, written to
 build/gds/core.gds). It reads the five block files, asks Magic's sky130 generators for
-one cell of each device size, with its own guard ring of substrate or well taps, and
-places the devices in 22 rows. From the bottom they are the VCO, C_OUT in nine units
-with the VCO's rail cap, the amp, the R_REF trim switches and stripes, the csw drivers,
-the csw switches beside C_SW and C_H, the mirror's reset steering and cascodes, the bias
-resistor, the mirror's taps, and the three main legs. Each row of the main legs is ABC
-CBA, and a ring of shorted dummies surrounds the array. R_REF's stripes run in chain
-order with two dummies at each end, alternately flipped so that neighbouring stripes
-are joined head to head by short met2 links.
+one cell of each device size, and places the devices in 22 rows. From the bottom they
+are the VCO group, the VCO's bias, C_OUT in nine units with the VCO's rail cap, the
+amp, the R_REF trim switches and stripes, the csw drivers, the csw switches beside
+C_SW and C_H, the mirror's reset steering and cascodes, the bias resistor, the mirror's
+taps, and the three main legs. Each row of the main legs is ABC CBA, and a ring of
+shorted dummies surrounds the array. R_REF's stripes run in chain order with two
+dummies at each end, alternately flipped so that neighbouring stripes are joined head
+to head by short met2 links.
 
-Gates leave each device downwards and sources, drains and bodies upwards, on met2
-stubs to met3 tracks in a channel on each side of the row. A net on more than one track
-is joined by a met2 riser at the nearest free column. Ports and supplies run on met2
+Outside the VCO group every device has its own guard ring of substrate or well taps.
+Gates leave each device downwards and sources, drains and bodies upwards, on met2 stubs
+to met3 tracks in a channel on each side of the row. A net on more than one track is
+joined by a met2 riser at the nearest free column. Ports and supplies run on met2
 trunks at the left edge, and V_REF and V_H run on trunks and tracks with VSS on both
 sides. Every port is labelled in the top cell, and so are VREF, VH, VCTL, SW and the
 ring node xvco_a1, which the benches probe.
 
+The VCO group holds the ring, its a1 buffer, the two b inverters, the level shifter and
+the CKV buffer. Its devices have no guard rings of their own. The PMOS sit in one row
+inside two n-tap rings (VL for the ring and buffers, VDD for the shifter), the NMOS in
+a mirrored row inside one VSS tap ring, and the starving devices in rows of their own
+above and below. Every net local to the group runs on li1 between the rows, reached by
+short met1 stubs, and only pb, FLOOR, VL, VSS, VDD and CKV leave it for the channels.
+
 | Figure | Value | Run |
 |---|---|---|
-| size (µm) | 292.5 × 655.2 | `make gds` |
-| core.area_um2 | 191,663 | `signoff run signoff/core.toml` |
-| core.wiring_fF | 5,235 | `signoff run signoff/core.toml` |
+| size (µm) | 292.5 × 621.9 | `make gds` |
+| core.area_um2 | 181,920 | `signoff run signoff/core.toml --only drc,lvs,pex` |
+| core.wiring_fF | 5,103 | same |
 | devices placed | 283, of which 30 dummies | `make gds` |
-| core_lock_typical, extracted, tt, code 38 (kHz) | 96.42 (95 to 105) | lock bench on the extraction |
-| parasitic capacitance on SW, IC, d3 (fF) | 34.5, 9.2, 7.8 | extraction |
-| on V_H, V_REF, VCTL (fF) | 69.0, 58.8, 155.3 | extraction |
-| on the ring nodes a1, a2, a3 (fF) | 14.3, 11.1, 13.9 | extraction |
+| core_lock_typical, extracted, tt, code 38 (kHz) | 96.43 (95 to 105) | lock bench on the extraction, commit d8ca9e8 |
+| wiring on SW, IC (fF) | 34.5, 9.2 | `signoff extract` |
+| on V_H, V_REF, VCTL (fF) | 69.0, 58.8, 154.9 | `signoff extract` |
+| on the ring nodes a1, a2, a3 (fF) | 3.83, 2.38, 2.04 (14.3, 11.1, 13.9 before the group) | `signoff extract` |
+| on CKV (fF) | 8.71 | `signoff extract` |
+| VCO top at VCTL = VDD − 0.3 V, tt, ss_cold, ff_hot (kHz) | 1406, 522, 2198 | `vco_top` on the extraction |
+| the same against the 400 kHz of a 100 kHz lock | 3.51, 1.31, 5.49 | `vco_top` |
+| VCO top at sf and fs (kHz) | 387, 1604 | `vco_top` in crossings/eldtick.toml |
 
 DRC (the kit's KLayout deck and Magic's rules), LVS and PEX pass in `signoff run
 signoff/core.toml`, which also plants a layout fault (tests/faults/layout_last_join.patch,
 one stripe join of the bias resistor left out) and sees LVS refuse it. The extracted
-figures come from `signoff sim` of the lock bench on the netlist that `signoff extract
-signoff/core.toml` writes, on commit f02c3af. The extracted lock runs 4.8 % below the
-101.27 kHz of the schematic at tt (the clean lock of the centred ripple run above),
-mostly from the 52 fF on SW, IC and d3 that charge with C_SW (4.1 % of its 1.245 pF). It cost 269 CPU-seconds per simulated ms,
-about what the schematic costs.
+lock runs 4.8 % below the 101.27 kHz of the schematic at tt, mostly from the wiring on
+SW and IC that charges with C_SW (3.5 % of its 1.245 pF).
 
-The ring nodes are the open problem. They carry 11 to 14 fF of wiring each, against the
-1 fF wire loads the schematic had, so the extracted VCO tops out near 254 kHz at ss_cold and the loop
-there stops at 63.5 kHz (doc/notes/layout-ring-load.md). The layout notes in doc/notes/
-(layout-*.md) give each DRC, LVS and extraction failure met on the way.
+a1 stays above the 3 fF aimed at, because it carries the a1 buffer's four gates and
+the ring's longest track; the devices alone put about 2.4 fF on it. The top at ss_cold
+is 1.31 times what a 100 kHz lock needs, against the 1.5 we ask (`vco_top.headroom` in
+signoff/pending), and at sf the extracted VCO can't reach 400 kHz. A ring with lvt
+NMOS and a bypass cap on FLOOR gives 708 kHz at ss_cold and 512 kHz at sf on the
+extraction and is the next step (doc/notes/layout-ring-load.md). The layout notes in
+doc/notes/ (layout-*.md) give each DRC, LVS and extraction failure met on the way.
 
 ## Pins
 
@@ -245,7 +281,7 @@ there stops at 63.5 kHz (doc/notes/layout-ring-load.md). The layout notes in doc
 | csw | spice/csw.spice | benches/csw.sp, benches/window.sp (C_SW' and δ over temperature) |
 | amp | spice/amp.spice | benches/amp.sp, with benches/zero_figure.py on its sign faults |
 | vco | spice/vco.spice | benches/vco.sp, with benches/zero_figure.py on its monotonicity faults; `vco_top` on the core |
-| core | spice/core.spice, the five blocks; drawn by layout/core.py | `signoff/core.toml`: DRC, LVS, PEX and the lock on the extraction |
+| core | spice/core.spice, the five blocks; drawn by layout/core.py | `signoff/core.toml`: DRC, LVS, PEX, the lock and `vco_top` on the extraction |
 | seq | rtl/seq.sv, synthesised by Yosys onto sky130_fd_sc_hd | benches/counter.sp through `eldtick.counter` |
 | eldtick | spice/eldtick.spice: core, seq and the CLK buffer | benches/loop.sp through `eldtick.benches` |
 
@@ -256,8 +292,12 @@ sequencer of `eldtick/sequencer.py` in place of the synthesised cells (but for p
 pins V_REF at the start, and restores res_xhigh_po's temperature coefficient on every
 instance it finds there (`eldtick/netlist.py`), since ngspice drops it. A run that fails
 the lock test, or whose V_REF is more than 1 % off, makes its bench exit non-zero. The
-bench's own checks (`counter.miscounts`, `amp.sign_faults`, `stall.bound`,
-`trim.code_response`) do the same unless signoff/pending lists them.
+lock bench alone ends a run whose VCTL leaves the precharge by 0.2 V either way after
+release and gives that runaway its figure, the mean frequency of its last whole CLK
+cycles, so that a broken loop fails lock_typical (the planted OTA swap slides to the
+stop within 0.8 ms, doc/notes/fault-runaway-loop.md). The benches' own checks
+(`counter.miscounts`, `amp.sign_faults`, `vco.mono_faults`, `vco_top.headroom`,
+`stall.bound`, `trim.code_response`) do the same unless signoff/pending lists them.
 
 The error budget is in doc/budget.rst and the review findings with their tests in
 doc/design_review.rst. Design failures met on the way are in doc/notes/.
@@ -281,8 +321,9 @@ make check    # unit tests, signoff run on every bench at every corner, open ite
 `make check` runs `signoff run` of signoff/eldtick.toml and of signoff/core.toml and
 `make blocks` side by side. `make blocks` runs the
 block benches, the transistor sequencer (`counter`) and the start from the worst state
-(`stall`) at the three corners, writes their figures to build/blocks.txt and fails when
-a bench fails. `signoff run` skips these benches, because no row of the specification
+(`stall`) at the three corners, with `vco_top` on the extraction from
+signoff/core.toml, writes their figures to build/blocks.txt and fails when a bench
+fails. `signoff run` skips these benches, because no row of the specification
 uses them.
 
 `make crossings` runs the block benches and a trim search at the range crossings

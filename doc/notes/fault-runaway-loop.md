@@ -14,4 +14,33 @@ The lock bench now reads the frequency at the end of the 2 ms that the startup r
 
 ## Without the wire loads
 
-Once the wire loads left the block files, the loop at tt starts 1.3 % fast from the ramp instead of slow, and the swapped OTA no longer drives VCTL down to the floor. In the `.ci/run` of commit f02c3af the faulted lock run had not finished after the bench's 30 minutes. The lock bench now ends a run whose VCTL passes VDD − 0.3 V, but a scratch run of the fault on that bench (`signoff sim` of the lock bench at tt on a patched copy, with a `.ci/run` beside it) still ran past 30 minutes. The faulted waveform has not been traced, so the fault is an open item (`eldtick:faults`) until it is.
+Once the wire loads left the block files, the loop at tt on the schematic started
+fast from the ramp, and the swapped OTA drove VCTL up toward the top instead. The lock
+bench then ended such a run at VDD − 0.3 V as an error, so the fault gave no figure, and
+in the `.ci/run` of commit f02c3af the faulted run went past the bench's 30 minutes.
+On the schematic the same fault took VCTL to 1.5 V at tt after 1.8 ms (1240 CPU-s), down
+to 0.45 V at ss_cold, and at ff_hot to the OTA's top (1.67 V), where the VCO ran at
+3.3 MHz and the run cost 2270 CPU-s.
+
+## A runaway is a result
+
+The lock bench now reads the precharge VCTL from the operating point in reset and ends
+a run whose VCTL leaves it by 0.2 V either way after release (a factor of about 4 in
+F), which a working loop never does (it locks 2 to 62 mV above the precharge). Such a
+run gives its figure, the mean frequency of its last whole CLK cycles, and `runaway =
+1`, and the bench exits 0, so lock_typical fails. The other loop benches keep no stop
+and still fail a run that does not pass the lock test.
+
+The faulted runs on the drawn core (`signoff sim` of the lock bench on a copy with the
+fault's patch and its build, `make netlist gds`) all slide down. From the operating
+point in reset V_H sits below V_REF, the first charge window is long because the
+release is slow, so V_H rises above V_REF and the swapped OTA lowers VCTL:
+
+| Corner | 0.35 ms VCTL / V_H / V_REF (V) | Stop (ms) | VCTL / V_H / V_REF at stop (V) | Figure (kHz) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 0.885 / 0.576 / 0.400 | 0.799 | 0.686 / 1.029 / 0.400 | 37.6 | 164 |
+| ss_cold | 0.985 / 0.651 / 0.434 | 0.798 | 0.817 / 0.899 / 0.444 | 21.0 | 121 |
+| ff_hot | 0.732 / 0.493 / 0.363 | 0.694 | 0.534 / 1.085 / 0.363 | 42.2 | 154 |
+
+These runs used the replica as it was before its last resize (precharge 0.886, 1.017
+and 0.734 V); the runs of `signoff run` with the resized replica are in the README.

@@ -16,6 +16,49 @@ The ring runs at a few nA from its starve devices, so its frequency goes as the 
 | Starve ratio 3/4 instead of 3/8 (xs and xm twice as wide) | the VCO bench on the schematic gives a monotonicity fault at ff_hot and ten times the VCO current; reverted |
 | Control device xc three times wider | the VCO bench gives a monotonicity fault at ff_hot; the extracted tt lock VCTL falls to 1.006 V, but ss_cold still stops at 64.2 kHz; reverted |
 
-## State
+## Fix
 
-The block files are as before these tries, and the rows stay judged on the schematic until the ring is drawn with local wiring (each node on short met1 and met2 between its two drains and the next stage's gates, no channel track) or made faster. The drawn core meets its own row, core_lock_typical at tt.
+The ring, its a1 buffer, the two b inverters, the level shifter and the CKV buffer are
+now drawn as one group in layout/core.py. Their devices have no guard rings of their
+own. The PMOS sit in one row inside two n-tap rings (VL for the ring and buffers, VDD
+for the shifter) and the NMOS in a mirrored row inside one VSS tap ring, with the
+starving devices in rows of their own above and below. Every net local to the group
+runs on li1 between the rows, reached by short met1 stubs, and only pb, FLOOR, VL,
+VSS, VDD and CKV leave it for the channel tracks. The gates of the group take a
+minimum contact.
+
+| Net | Before (fF) | After (fF) |
+|---|---|---|
+| a1 | 14.3 | 3.83 |
+| a2 | 11.1 | 2.38 |
+| a3 | 13.9 | 2.04 |
+| b1, b2, b3 | 14.2, 13.0, 7.3 | 1.69, 3.45, 2.65 |
+| o1, o2, CKV | 10.3, 20.7, 14.6 | 1.71, 3.30, 8.71 |
+
+a1 stays above 3 fF because it carries the a1 buffer's four gates and the longest
+track of the ring. The devices alone, extracted without wiring, put about 2.4 fF on
+it. With the group the extracted CKV at VCTL = VDD − 0.3 V (`vco_top`) rose from 376
+to 522 kHz at ss_cold, 1045 to 1406 kHz at tt and 1703 to 2198 kHz at ff_hot, and the
+extracted loop locks at every corner.
+
+## Still short of 1.5 at ss_cold
+
+The extracted top at ss_cold is 1.31 times the 400 kHz CKV of a 100 kHz lock, against
+the 1.5 we ask (`vco_top.headroom` in signoff/pending).
+
+| Try | ss_cold top (kHz) | Result |
+|---|---|---|
+| ring NMOS w = 1 µm instead of 0.42 µm (first group drawing) | 368 | no gain, so the NMOS width does not set the top |
+| ring NMOS as nfet_01v8_lvt | 518 (first drawing) | CKV dead at tt and ff_hot at the top, because the a1 buffer's standard NMOS stack could not follow the faster ring |
+| ring and a1-buffer NMOS as nfet_01v8_lvt | 708 (ratio 1.77) | the vco bench on the schematic gives a 0.15 % fall of F along the floor at tt (288.34 to 287.91 kHz from VCTL = 0 to 0.6 V, also with 60 µs of settling), one monotonicity fault, and the floor rises to 288 kHz |
+
+| ring and a1-buffer NMOS as nfet_01v8_lvt, 50 fF MIM from FLOOR to VSS | 708 (ratio 1.77) | the floor is flat again at tt (285.93, 285.90, 285.93 kHz at VCTL = 0, 0.4, 0.6 V, no monotonicity fault); extracted tops 2333 kHz at tt, 4359 at ff_hot, 512 at sf (1.28) and 3774 at fs |
+
+The fall along the floor comes from FLOOR itself. Its DC level does not move with
+VCTL (0.4396 V from VCTL = 0 to 0.6 V at tt), but the ring kicks it through the starve
+gates, and the control device's gate capacitance on it changes with VCTL. A bypass cap
+on FLOOR removes the fall. The lvt ring with that cap is the next step. It was not
+taken into the block files yet, because its replica setting, the vco bench at the
+other corners and the loop rows have not been run on it. With the standard NMOS the
+extracted top at sf is 387 kHz, under the 400 kHz a lock there needs, so the trim
+search at sf cannot lock.
