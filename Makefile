@@ -59,10 +59,10 @@ include $(wildcard mk/*.mk)
 BLOCK_BENCHES := mirror rref trimsw csw window amp vco counter stall
 blocks: all
 	mkdir -p build
-	{ signoff sim signoff/eldtick.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 8 \
+	( signoff sim signoff/eldtick.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 8 \
 	    --out build/signoff/blocks; status=$$?; \
 	  signoff sim signoff/core.toml vco_top --corner tt,ss_cold,ff_hot -j 3 \
-	    --out build/signoff/blocks_core || status=1; exit $$status; } > build/blocks.txt 2>&1; \
+	    --out build/signoff/blocks_core || status=1; exit $$status ) > build/blocks.txt 2>&1; \
 	  status=$$?; cat build/blocks.txt; exit $$status
 
 # datasheet plot of the drawn core
