@@ -294,7 +294,7 @@ instance it finds there (`eldtick/netlist.py`), since ngspice drops it. A run th
 the lock test, or whose V_REF is more than 1 % off, makes its bench exit non-zero. The
 lock bench alone ends a run whose VCTL leaves the precharge by 0.2 V either way after
 release and gives that runaway its figure, the mean frequency of its last whole CLK
-cycles, so that a broken loop fails lock_typical (the planted OTA swap slides to the
+cycles, so that a broken loop fails lock_typical (the planted OTA swap reaches a
 stop within 0.8 ms, doc/notes/fault-runaway-loop.md). The benches' own checks
 (`counter.miscounts`, `amp.sign_faults`, `vco.mono_faults`, `vco_top.headroom`,
 `stall.bound`, `trim.code_response`) do the same unless signoff/pending lists them.
