@@ -42,5 +42,10 @@ release is slow, so V_H rises above V_REF and the swapped OTA lowers VCTL:
 | ss_cold | 0.985 / 0.651 / 0.434 | 0.798 | 0.817 / 0.899 / 0.444 | 21.0 | 121 |
 | ff_hot | 0.732 / 0.493 / 0.363 | 0.694 | 0.534 / 1.085 / 0.363 | 42.2 | 154 |
 
-These runs used the replica as it was before its last resize (precharge 0.886, 1.017
-and 0.734 V); the runs of `signoff run` with the resized replica are in the README.
+These runs used the replica of the block file (precharge 0.886, 1.017 and 0.734 V).
+
+The rows, and so the fault's check in `signoff run`, are still judged on the
+schematic. There the loop starts fast, so the swapped OTA drives VCTL up: at tt
+(`signoff sim` of the lock bench on a patched copy of commit ef83f79) it reached the
+stop at 1.086 V after 0.801 ms with V_H at 0.106 V and V_REF at 0.400 V, and the bench
+gave 375.2 kHz with `runaway = 1` for 400 CPU-s.
