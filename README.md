@@ -60,8 +60,9 @@ supply ramp), releases RST_N and passes the lock test: the last five CLK cycles 
 | logic_bench, logic_reset, flow_slack, flow_violations | | | | | not built |
 
 The figures are from the `signoff run` in the `.ci/run` of commit f02c3af on a clean
-clone, the first with the wire loads out of the block files. The drawn core's own row,
-core_lock_typical, reads 96.42 kHz on the extraction at tt (Layout, below); no other row
+clone, the first with the wire loads out of the block files, and the `.ci/run` of
+commit e018c5e gave the same figures to the digits shown. The drawn core's own row,
+core_lock_typical, reads 96.43 kHz on the extraction at tt (Layout, below); no other row
 has an extracted figure yet. The tc bench trims with the code that R(code)
 predicts from one lock at 27 °C, so it can land one code away from the trim bench, as
 it did at ff_hot on an earlier commit; in this run both chose the same codes. The open items and the reason for each are in `signoff/pending`.
@@ -124,10 +125,11 @@ lose their state when ngspice steps long (doc/notes/seq-gear-trtol.md). A locked
 costs 251 to 288 CPU-seconds per simulated ms at tt (`cpu_s_per_ms` of the lock bench,
 which includes its operating point), and 190 to 330 in the other loop benches across the
 corners. The power bench, with the transistor sequencer under Gear, trtol = 0.2 and a
-20 ns step, costs 508. In the `.ci/run` of commit f02c3af on a clean clone with an empty
-HOME, the rows of `signoff run` took 42 minutes with `make blocks` and the drawn core's
-configuration beside them (the core's lock on its extraction alone took 30 minutes under
-that load).
+20 ns step, costs 508. The `.ci/run` of commit e018c5e on a clean clone, with an empty
+HOME and gdstk uninstalled beforehand, took 60 minutes on 8 cores. In it the rows of
+`signoff run` took 54 minutes with `make blocks` and the drawn core's configuration
+beside them, the core's lock on its extraction alone took 41 minutes under that load,
+and the planted OTA swap was caught in 343 s.
 
 ### Extracted
 
