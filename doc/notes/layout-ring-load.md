@@ -60,7 +60,7 @@ gates, and the control device's gate capacitance on it changes with VCTL. A bypa
 on FLOOR removes the fall. The lvt ring with that cap is the next step. On the
 schematic its vco bench gives no monotonicity fault at tt, ss_cold, ff_hot, sf, fs and
 ff at 85 °C and 1.62 V, with floors of 286, 200, 147, 235, 179 and 148 kHz (the tt
-floor is above the 240 kHz that a lock at code 0 could need there) and 31 to 65 nA
+floor is above the 240 kHz that the crossings' vco_floor row asks) and 31 to 65 nA
 from VDD. It was not taken into the block files yet, because its replica setting and
 the loop rows have not been run on it. With the standard NMOS the
 extracted top at sf is 387 kHz, under the 400 kHz a lock there needs, so the trim
