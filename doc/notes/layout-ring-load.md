@@ -37,11 +37,16 @@ minimum contact.
 
 a1 stays above 3 fF because it carries the a1 buffer's four gates and the longest
 track of the ring. The devices alone, extracted without wiring, put about 2.4 fF on
-it. With the group the extracted CKV at VCTL = VDD − 0.3 V (`vco_top`) rose from 376
+it. With the group the extracted CKV at VCTL = VDD − 0.3 V (`vco_top` through `signoff sim` on commit 913921f
+against the first group drawing) rose from 376
 to 522 kHz at ss_cold, 1045 to 1406 kHz at tt and 1703 to 2198 kHz at ff_hot, and the
 extracted loop locks at every corner.
 
 ## Still short of 1.5 at ss_cold
+
+The tries below ran `vco_top` through `signoff sim` on scratch copies of commits
+913921f and ef83f79 with the change in spice/vco.spice, and the vco bench on the
+schematic of the same copies.
 
 The extracted top at ss_cold is 1.31 times the 400 kHz CKV of a 100 kHz lock, against
 the 1.5 we ask (`vco_top.headroom` in signoff/pending).
