@@ -21,3 +21,11 @@ each device's drain toward its other devices had taken precedence over the nets 
 shares with its neighbours (VSS, VL), which turned the level shifter's pull-downs so
 that their stubs crossed. Shared nets now decide a device's orientation first, and
 the drain rule only breaks ties.
+
+## Small MIM caps
+
+A 5 × 5 µm MIM tried as a bypass on FLOOR failed LVS with its plates swapped. The
+layout script told the top plate's contact from the bottom plate's strip by width,
+and on a cap that small the two are 0.47 and 0.48 µm wide. The script now tells them
+apart by position, since the strip always lies to the right of the plate, and it
+stops on any cell without exactly those two met4 shapes.
