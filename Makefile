@@ -36,11 +36,13 @@ test: deps
 
 signoff: signoff-models signoff-core
 
+# CI's 8 cores: six loop benches at a time, each with up to three ngspice runs, beside
+# the core's lock and two block benches
 signoff-models: all
-	signoff run signoff/eldtick.toml
+	signoff run signoff/eldtick.toml -j 6
 
 signoff-core: all
-	signoff run signoff/core.toml
+	signoff run signoff/core.toml -j 1
 
 # what CI runs: unit tests, then signoff run of both configurations beside the block
 # benches and own checks, then the open items
@@ -59,9 +61,9 @@ include $(wildcard mk/*.mk)
 BLOCK_BENCHES := mirror rref trimsw csw window amp vco counter stall
 blocks: all
 	mkdir -p build
-	( signoff sim signoff/eldtick.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 8 \
+	( signoff sim signoff/eldtick.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 2 \
 	    --out build/signoff/blocks; status=$$?; \
-	  signoff sim signoff/core.toml vco_top --corner tt,ss_cold,ff_hot -j 3 \
+	  signoff sim signoff/core.toml vco_top --corner tt,ss_cold,ff_hot -j 2 \
 	    --out build/signoff/blocks_core || status=1; exit $$status ) > build/blocks.txt 2>&1; \
 	  status=$$?; cat build/blocks.txt; exit $$status
 

@@ -2,6 +2,9 @@ Eldtick whole oscillator in its SoC fixture
 .include spice/eldtick.spice
 * Gear, since trapezoidal rings on the fast digital edges
 .option method=gear
+* At the default reltol of 1e-3 the error on V_H moves VCTL at random, and the CLK
+* period of the extracted core wanders by 150 ppm at ff_hot, beyond the lock test.
+.option reltol=3e-4
 .param code=38 code_after=38 t_step=1 iref=100n v_start=0 t_release=310u rst_high=0 vsq=0 t_sq=1
 
 * supply: 10 us ramp from v_start, 1 ohm, optional square of vsq from t_sq

@@ -28,7 +28,7 @@ of F, so the offset's σ is σ(V_os)/V_REF.
      - 40.9 / 56.9 / 63.3 [1]_
      -
      - 0.1
-     - 0.151 [3]_
+     - 0.170 [3]_
      - box TC of R at code 38, ``rref``
    * - trim switch on-resistance
      - 10
@@ -43,22 +43,22 @@ of F, so the offset's σ is σ(V_os)/V_REF.
      - 1.51 / 1.21 / 2.04 [2]_
      - 0.02
      - 0.1
-     - 0.022 (plate alone 0.021) [3]_
+     - 0.023 (plate alone 0.022) [3]_
      - settled C_SW' is 1.59 / 1.43 / 1.78 % above the plate, ``window``; V_H is
        1.5 to 1.9 % below IC·t/C_SW, ``csw``
    * - OTA offset and injection
      - 12
-     - 3.4 / 3.9 / 3.0 [2]_
+     - 1.9 / 2.2 / 1.8 [2]_
      - 0.15
      - 0.5
-     - 1.25 (σ(V_os) = 4.98 mV) [3]_
+     - 0.48 (σ(V_os) = 1.92 mV) [3]_
      - systematic offset −0.05 / 0.11 / −0.18 mV, ``amp``
    * - mirror ratio IC/IR
      - 10
      - 0.05 / 0.06 / 0.05 [2]_
      - 0.05
      - 0.25
-     - 0.184 [3]_
+     - 0.190 [3]_
      - ratio within 0.005 % from 0.1 to 0.65 V, ``mirror``
    * - switch leakage at 85 °C
      - 2
@@ -83,16 +83,17 @@ of F, so the offset's σ is σ(V_os)/V_REF.
      - ``vco`` push_per_v
    * - **total**
      - **113 (row 150)**
-     - **48 / 64 / 71, linear sum, trim switches at code 38**
+     - **47 / 62 / 70, linear sum, trim switches at code 38**
      - **0.26 (row 1.0)**
      - **0.58 (row 2.0)**
-     - **1.27 RSS**
+     - **0.54 RSS**
      -
 
 .. [1] ``make blocks``, the ``rref`` bench.
 .. [2] ``signoff sim signoff/eldtick.toml amp mirror window --corner tt,ss_cold,ff_hot``,
    the offset and IC/IR from ``amp`` and ``mirror``, C_SW', δ and leakage from ``window``.
-.. [3] ``make mismatch``, 30 fixed seeds at tt, figures in build/mismatch.txt.
+.. [3] ``make mismatch`` on commit b25582a, 30 fixed seeds at tt, figures in
+   build/mismatch.txt.
 .. [4] The ``trimsw`` bench through ``signoff sim`` at tt, ss_cold and ff_hot. Code 0 adds
    −0.15 / −0.11 / −0.09.
 
@@ -112,10 +113,14 @@ switches on and peaks at code 63. Leakage is read with the charge switch on, the
 off, and IC and V_H held at V_REF. The measured terms leave 79 ppm/°C of the 150 row at
 the worst corner.
 
-The OTA's random offset is the largest mismatch term, at 2.5 times its share. The total of
-1.27 % still meets the 2 % row, but a 3σ part then needs 3.8 % of trim range, against the
-1.7 % left at each end of the range. The input pair (pfet_01v8_lvt, 2 µm by 8 µm) and the
-folding sinks are too small for a 2 mV σ.
+The OTA's random offset is still the largest mismatch term, now within its share. The
+kit varies only the threshold, by 10.89 mV·µm for pfet_01v8_lvt against 3.36 mV·µm for
+nfet_01v8 and 5.86 mV·µm for pfet_01v8. With the first sizes (pair 2 µm by 8 µm, sinks
+0.5 µm by 20 µm, mirror 1 µm by 4 µm) the pair gave 3.85 mV of the offset, the sinks
+1.54 mV and the output mirror 1.41 mV, each found by a 1 mV step on one gate at a time,
+and σ was 4.98 mV. The pair at 5 µm by 20 µm, sinks of three 1 µm by 20 µm units in
+series and the mirror at 1 µm by 16 µm bring it to 1.92 mV
+(doc/notes/amp-offset-mismatch.md).
 
 The kit gives every device we use a mismatch term, switched on with the rest by
 MC_MM_SWITCH. res_xhigh_po and res_high_po vary their body sheet resistance with a
@@ -125,11 +130,13 @@ is the smallest term.
 
 The trim adds up to ±0.53 % after trim, half the local step at the top codes
 (1.04 % at code 63 in ``rref``). The ladder is R_REF = R_M·(1.25 − 0.00794·c) with
-R_M = 4.137 MΩ, scaled so that code 38 locks at 100 kHz at tt. The C_SW parasitics
-above lower F by about 1.7 % at every corner, so the ideal F = 1/(2·R_REF·C_SW) points
-at lower codes than the loop needs: 35.3 (tt), 60.1 (ss_cold) and 0.6 (ff_hot) in
-``rref``, against 38, 60 and 3 found by the ``trim`` bench of the ``make check`` run
-recorded in the README. The measured codes leave about 3 codes of range at each end.
+R_M = 4.137 MΩ. The wiring on SW and IC (43 fF on the extraction) charges with C_SW, so
+C_SW is drawn 3.7 % smaller and code 38 locks near 100 kHz at tt on the extraction
+(doc/notes/csw-extracted-wiring.md). The ideal F = 1/(2·R_REF·C_SW) with the plate alone
+therefore points at lower codes than the loop needs: 30.7 (tt), 56.4 (ss_cold) and
+below 0 (ff_hot) in ``rref``, against 38, 61 and 4 found by the ``trim`` bench on the
+extraction in the ``.ci/run`` of commit b25582a. The measured codes leave 2 codes at the
+top at ss_cold and 4 at the bottom at ff_hot.
 
 Power follows the plan's table of 390 nA, with the measured block currents in the
 README's results.

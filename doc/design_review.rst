@@ -195,7 +195,7 @@ Locked first cut
      - iref, supply_square and step at ff_hot read miscounts
      - Whole-loop runs use the synthesised gates in XSPICE behind bridges at VDD/2,
        with delays from the hd Liberty nearest the corner.
-     - ``counter`` at every corner (PWL clock, 0.05 ns step, miscounts, CLK low in
+     - ``counter`` at every corner (the VCO's CKV, 0.05 ns step, miscounts, CLK low in
        reset, shortest pulse, phase gaps); the lock test of every loop run counts
        four CKV edges in each of its ten cycles; ``power`` keeps the transistor
        sequencer at tt
@@ -307,12 +307,14 @@ Drawn core, second review
      - blocks every extracted row at ss_cold
      - the ring, its buffers, the level shifter and the CKV buffer drawn as one group
        in shared tap rings, local nets on li1 and met1 (a1, a2, a3 at 3.83, 2.38 and
-       2.04 fF). The extracted loop locks at every corner, but the rows stay on the
-       schematic (``extracted_rows`` in ``signoff/pending``), and the replica resize
-       for the extracted lock waits for them. The top at ss_cold is 1.31 times the
-       need, not yet 1.5, and stays open with its tries
-     - ``vco_top`` on the extraction at three corners (``make blocks``), its
-       headroom check in ``signoff/pending``; doc/notes/layout-ring-load.md
+       2.04 fF); the ring's pull-downs and the a1 buffer's NMOS lvt, with a 50 fF
+       bypass on FLOOR; the replica set again on the extraction; C_SW re-centred for
+       the SW and IC wiring. The rows are now judged on the extraction. The top is
+       1.77 times the need at ss_cold but 1.28 at sf, which stays open with its tries
+     - ``vco_top`` on the extraction at three corners (``make blocks``) and at sf and
+       fs (``make crossings``), its headroom check in ``signoff/pending``;
+       doc/notes/layout-ring-load.md, doc/notes/amp-replica-extracted.md,
+       doc/notes/csw-extracted-wiring.md
    * - 36
      - The lock bench ended a runaway run with an error, so the planted OTA swap gave
        no figure and was not caught.
@@ -320,8 +322,9 @@ Drawn core, second review
      - a lock run whose VCTL leaves the precharge by 0.2 V either way after release
        ends and gives the mean frequency of its last whole cycles; the bench exits 0
        and lock_typical fails
-     - the planted OTA swap in ``signoff run signoff/eldtick.toml``;
-       doc/notes/fault-runaway-loop.md
+     - the planted OTA swap in ``signoff run signoff/eldtick.toml`` on the
+       extraction (``.ci/run`` of commit b25582a: stop at 1.089 ms, 383.66 kHz,
+       caught); doc/notes/fault-runaway-loop.md
    * - 37
      - ``make lock`` and ``make check`` failed on a new machine without gdstk.
      - a new user can't run the IP
@@ -332,19 +335,27 @@ Drawn core, second review
      - The OTA's offset σ is 4.98 mV against its 2 mV share, so a 3σ part can't be
        trimmed in at the slow and fast corners.
      - yield
-     - not done yet; ``budget_offset_sigma`` in ``signoff/pending``
-     - ``make mismatch``
+     - the input pair at 5 µm by 20 µm, the sinks and fold bias as three 1 µm by
+       20 µm units in series, the output mirror at l = 16 µm: σ(V_os) 1.92 mV at tt
+       over the 30 seeds. The pair adds about 90 fF to V_H (27 % of C_H with the rest)
+     - ``make mismatch`` on commit b25582a (offset_sigma 1.92 mV, met);
+       doc/notes/amp-offset-mismatch.md
    * - 39
      - The counter bench drives the sequencer with CKV edges typed in from a vco run.
      - a stale stimulus hides a miscount
-     - not done yet
-     - ``counter``
+     - The bench runs the vco block at the corner, with VCTL near 400 kHz, and
+       places the fine steps around the CKV edges as they come.
+     - ``counter``, which prints the CKV frequency and fails on a CKV edge outside
+       the fine steps
    * - 40
      - Giving every loop bench's runaway a figure would let the shift rows compare
        stops, and a stop at the top alone misses a run that slides down.
      - a broken loop could pass the shift rows
      - only the lock bench stops, and in both directions
-     - the planted OTA swap slides down at every corner and is caught
+     - on the extraction the planted OTA swap runs up at tt and is caught at the upper
+       stop; on the drawn core before the replica was set again it slid down at every
+       corner and was caught at the lower one (``signoff sim`` of the lock bench,
+       doc/notes/fault-runaway-loop.md)
    * - 41
      - The crossings configuration had no layout key and no sf or fs corner.
      - the slow-NMOS process passes unseen
@@ -367,5 +378,8 @@ Drawn core, second review
      - The extracted lock took 30 minutes under CI's load while the models
        configuration's lock bench had the default 30.
      - a time-out fails lock_typical
-     - ``minutes = 60`` on the lock bench of signoff/eldtick.toml
-     - ``.ci/run``
+     - ``minutes = 60`` on every loop bench of signoff/eldtick.toml, six of them at a
+       time in ``make check``, and shorter windows from the measured settling
+       (doc/notes/ci-loop-bench-time.md)
+     - ``.ci/run`` of commit 82a6203 on a clean clone (90.5 minutes, over the 75
+       aimed at)

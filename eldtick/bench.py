@@ -118,7 +118,7 @@ class Run:
         log = log_path.read_text(errors="replace")
         bad = [line for line in log.splitlines() if ERRORS.search(line.strip())]
         if stops and re.search(r"condition met: stop", log):
-            bad = [line for line in bad if not re.fullmatch(r"tran simulation interrupted", line.strip())]
+            bad = [line for line in bad if not re.fullmatch(r"(tran )?simulation interrupted", line.strip())]
         if child.returncode != 0 or bad:
             detail = bad[0] if bad else f"exit {child.returncode}"
             raise RuntimeError(f"ngspice failed on {path.name}: {detail}")

@@ -27,7 +27,10 @@ T_STEP = 20e-9
 T_RAMP = 10e-6
 T_POR = 300e-6             # pin table minimum, used where the start-up is judged
 T_RELEASE = 50e-9          # runs that start from the operating point in reset
-T_SETTLE = 600e-6          # release to lock from the precharge, slowest corner
+# Release to a drift within 0.01 %, extracted: at most 0.52 ms from reset (tc at ss_cold,
+# -20 C), 0.63 ms from the ramp at tt (lock) and 0.79 ms at ss_cold (startup).
+T_SETTLE = 500e-6          # from the precharge in reset, every corner
+T_SETTLE_RAMP = 600e-6     # from the supply ramp, the lock bench at tt
 VCTL_HEADROOM = 0.3        # highest VCTL asked of the OTA, below VDD; it tops out 0.2 V below
 RUNAWAY_SPAN = 0.2         # VCTL this far from the precharge ends a lock run, a factor 4 in F
 RUNAWAY_ARM = 20e-6        # after release, before the stops count
@@ -36,15 +39,17 @@ LOCK_DRIFT_PCT = 0.01      # lock test: last window against the one before
 VREF_ERROR_PCT = 1.0       # V_REF after release against I_REF*R(code)
 EDGES_PER_CYCLE = 4
 PARALLEL = 3
-T_STARTUP = 2.1e-3         # startup run, from the start of the ramp
+T_STARTUP = 1.4e-3         # startup run, from the start of the ramp
 STALL_HEADROOM = 0.5       # V_H at the IC branch's compliance, about VDD - 0.5 V
 STALL_SETTLE = 1e-3        # settling and lock test on top of the slew
+STALL_MARGIN = 0.2e-3      # run past the bound, before the lock test's cycles
 T_RESET = 5e-3             # RST_N low again after the first lock in the reset bench
 V_CENTRE = 1.8             # mid-level of the centred square at every corner
 TOP_SETTLE = 30e-6         # the forced VCTL and the ring's rail settle
 TOP_WINDOW = 30e-6         # CKV counted, 18 edges at 600 kHz
 TOP_RATIO = 1.5            # VCO top against the CKV of a 100 kHz lock
 LOCK_STOP = T_RELEASE + T_SETTLE + (2 * WINDOW + 2) / 60e3
+RAMP_STOP = T_RAMP + T_POR + T_RELEASE + T_SETTLE_RAMP + (2 * WINDOW + 2) / 60e3
 VECTORS = ["v(clk)", "v(xdut.xcore.vctl)", "v(xdut.xcore.vh)", "v(xdut.xcore.vref)", "i(vip)",
            "v(xdut.ckv)", "i(vpin)"]
 
@@ -325,10 +330,9 @@ class Trace:
 def lock():
     run = Run("lock")
     loop = Loop(run)
-    # read at the end of the 2 ms that the startup row allows a part
     v_precharge = precharge(loop)
     show("precharge_v", v_precharge)
-    trace = loop.simulate("lock", T_STARTUP, start="ramp", runaway=v_precharge)
+    trace = loop.simulate("lock", RAMP_STOP, start="ramp", runaway=v_precharge)
     if trace.ran_away:
         # A runaway is a result: the frequency where the loop left its range.
         cycles = min(WINDOW, int(np.count_nonzero(trace.edges > trace.release)) - 1)
@@ -621,7 +625,9 @@ def stall():
     c_out = capacitance(run, mim_lines("amp", "VCTL"))
     volts, current, v_precharge = ota_path(loop, v_high, run.vdd - VCTL_HEADROOM)
     expected = slew_seconds(volts, current, c_out, v_precharge) + STALL_SETTLE
-    trace = loop.simulate("stall", expected * 1.4 + (2 * WINDOW + 2) / 60e3, start="stall", v_high=v_high)
+    # The precharge stands in for the lock VCTL, which can lie a little higher.
+    trace = loop.simulate("stall", expected + STALL_MARGIN + (2 * WINDOW + 2) / 60e3, start="stall",
+                          v_high=v_high)
     final = trace.lock_test()
     when = lock_time(trace.edges[1:], trace.freqs, final, 0.01, hold=WINDOW)
     v_lock = trace.at(trace.vctl, trace.checked)

@@ -1,4 +1,4 @@
-"""Counter bench: the transistor sequencer on a clean PWL CKV."""
+"""Counter bench: the transistor sequencer on the VCO's own CKV."""
 
 import sys
 
@@ -8,11 +8,17 @@ from eldtick.bench import Run, show
 from eldtick.checks import check
 from eldtick.measure import read_wrdata, rising_edges
 
-# CKV 10 to 90 % times in ns from the vco bench's fine run near 400 kHz, and the
-# mid-swing resistance of the VCO's buf_1 (mean of pull-up and pull-down)
-CKV = {"tt": (0.090, 0.082, "7.4k"),
-       "ss_cold": (0.129, 0.135, "12k"),
-       "ff_hot": (0.103, 0.103, "5.9k")}
+# VCTL in V for a CKV near 400 kHz, from the vco bench's vctl_400k_v
+VCTL = {"tt": 0.828,
+        "ss_cold": 1.044,
+        "ff_hot": 0.714}
+# A CKV further than this from 400 kHz means VCTL above is stale.
+CKV_TOLERANCE = 0.15
+# The deck's fine step is 50 ps, but ngspice takes a point within 1 ps of a
+# breakpoint as on it, so a step can be 1 ps longer.
+FINE_STEP = 51e-12
+# span around each CKV edge that must have the fine step
+FINE_BEFORE, FINE_AFTER = 0.5e-9, 10e-9
 
 EDGES_PER_CYCLE = 4
 RESET_STATE = 0b10
@@ -45,15 +51,15 @@ def transition_times(time, volts, vdd, falling):
 
 
 def main():
-    # A command rather than a plain deck, so that each corner gets its own CKV
-    # edges, the CPU time is ngspice's own, and the checks can give way to a
-    # row in signoff/pending, which a deck can't read.
+    # A command rather than a plain deck, so that each corner gets its own VCTL,
+    # the CPU time is ngspice's own, and the checks can give way to a row in
+    # signoff/pending, which a deck can't read.
     run = Run("counter")
-    if run.corner not in CKV:
-        raise RuntimeError(f"no CKV edges for corner {run.corner}")
-    rise, fall, resistance = CKV[run.corner]
-    params = {"ckv_rise": f"{rise}n", "ckv_fall": f"{fall}n", "r_ckv": resistance}
-    run.simulate(run.deck("benches/counter.sp", params, restore=False, core=False), "count")
+    if run.corner not in VCTL:
+        raise RuntimeError(f"no VCTL for corner {run.corner}")
+    params = {"vctl_set": VCTL[run.corner]}
+    deck = run.deck("benches/counter.sp", params, restore=False, core=False)
+    run.simulate(deck, "count", stops=True)
 
     vdd = run.vdd
     middle = vdd / 2
@@ -72,6 +78,18 @@ def main():
 
     ckv_rises = rising_edges(time, wave["clkv"], middle)
     period = np.median(np.diff(ckv_rises))
+    frequency = 1 / period
+    if abs(frequency / 400e3 - 1) > CKV_TOLERANCE:
+        raise RuntimeError(f"CKV at {frequency / 1e3:.1f} kHz, VCTL[{run.corner!r}] is stale")
+
+    # The deck places the fine steps around predicted CKV edges, so check that
+    # every edge from a period before the first release got them.
+    ckv_falls = falling_edges(time, wave["clkv"], middle)
+    for edge in within(np.concatenate([ckv_rises, ckv_falls]), releases[0] - period, time[-1]):
+        near = time[(time >= edge - FINE_BEFORE) & (time <= edge + FINE_AFTER)]
+        if len(near) < 2 or np.max(np.diff(near)) > FINE_STEP:
+            raise RuntimeError(f"the CKV edge at {edge * 1e6:.4f} us is outside the fine-step windows")
+
     clk_rises = rising_edges(time, wave["clk"], middle)
     clk_falls = falling_edges(time, wave["clk"], middle)
 
@@ -143,6 +161,7 @@ def main():
         moving |= np.abs(wave[name] - middle) < 0.45 * vdd
     steps = np.diff(time)[moving[:-1] | moving[1:]]
 
+    show("ckv_khz", frequency / 1e3)
     show("miscounts", miscounts)
     show("clk_cycles", cycles)
     show("clk_duty_pct", 100 * np.mean(duties) if duties else float("nan"))

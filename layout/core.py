@@ -676,7 +676,13 @@ def plan(devices):
     # amp
     amp = [name for name in block("xamp") if kind(devices[name][0]) != "mim"]
     big = ["xamp.xmr", "xamp.xmd"]
-    rows.append([name for name in amp if name not in big and not name.startswith(("xamp.xm1", "xamp.xm2"))])
+    # The sink and fold bias stacks are l=20 series units, too wide for one row with the rest.
+    stacks = [[name for name in amp if name.startswith(f"xamp.{unit}")]
+              for unit in ("xm3a", "xm4a", "xm3b", "xm4b", "xm3c", "xm4c", "xmb1a", "xmb1b")]
+    stacked = [name for stack in stacks for name in stack]
+    rows.append([name for name in amp if name not in big + stacked and not name.startswith(("xamp.xm1", "xamp.xm2"))])
+    rows.append([name for stack in stacks[:4] for name in stack])
+    rows.append([name for stack in stacks[4:] for name in stack])
     rows.append(big + ["xamp.xm1", "xamp.xm2"])
 
     # rref: trim switches under the grounded end, then the stripes in chain order

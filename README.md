@@ -30,131 +30,127 @@ The sequencer is a two-bit Johnson counter on the VCO clock: two VCO periods of
 charge, one of share and one of discharge. CLK is its lower bit, low in reset. While
 RST_N is low the OTA is cut off its output capacitor, and VCTL is precharged by a
 replica of the VCO's control path that takes the IC branch, so every release starts
-near the lock voltage, below it at code 38 at every corner.
+near the lock voltage: at code 38 on the extraction, 14 mV above it at tt, 38 mV below
+at ss_cold and 4 mV above at ff_hot (`stall` and `startup` in the `.ci/run` of commit
+b25582a).
 
 ## Results
 
-The rows are judged on the schematic. The core is drawn (see Layout below), and with
-the VCO ring drawn as one tight group its extraction locks at every corner, but the
-extracted rows are not all met yet, so the rows stay on the schematic
-(`extracted_rows` in signoff/pending, and Extracted below). Every loop
-figure comes from a run that starts from the operating point in reset (or from the
-supply ramp), releases RST_N and passes the lock test: the last five CLK cycles within
-0.01 % of the five before, four VCO edges in each of those ten cycles, and V_REF within
-1 % of the pin current times R(code).
+Every row is judged on the extracted core: the layout key of signoff/eldtick.toml hands
+each bench the flat netlist that signoff extracts from the drawn core. The extracted
+column is the `signoff run` in the `.ci/run` of commit b25582a on a clean clone (SIGNOFF
+OPEN, every failing item in signoff/pending). The schematic column is the `.ci/run` of
+commit e018c5e, on the block files before the lvt ring, the FLOOR bypass, the smaller
+C_SW, the replica set on the extraction and the OTA sized for offset. Every loop figure
+comes from a run that starts from the operating point in reset (or from the supply
+ramp), releases RST_N and passes the lock test: the last five CLK cycles within 0.01 %
+of the five before, four VCO edges in each of those ten cycles, and V_REF within 1 % of
+the pin current times R(code).
 
-| Row | Limit | tt | ss_cold | ff_hot | State |
+| Row | Limit | Corner | Schematic | Extracted | State |
 |---|---|---|---|---|---|
-| lock_typical (kHz, code 38) | 95 to 105, tt | 101.27 | | | met |
-| trimmed_frequency (%, 27 °C, 1.8 V) | ≤ 1 | 0.378 (code 36) | 0.441 (code 60) | 0.132 (code 1) | met |
-| iref_rejection (%) | ≤ 0.5 | 0.024 | 0.025 | 0.033 | met |
-| line_sensitivity (%/V) | ≤ 1 | 0.079 | 0.117 | 0.051 | met |
-| tc_box (ppm/°C) | ≤ 150 | 41.4 (code 36) | 61.8 (code 60) | 61.3 (code 1) | met |
-| tc_box_stretch (ppm/°C) | ≤ 60, tt | 41.4 | | | stretch, met |
-| supply_square (%) | ≤ 0.2 | 0.043 | 0.036 | 0.023 | met |
-| startup (ms) | ≤ 2 | 0.414 | 0.605 | 0.419 | met |
-| power (µW) | ≤ 1.5, tt | 0.728 | | | met |
-| power_budget (µW) | ≤ 0.76, tt | 0.728 | | | stretch, met |
-| step_overshoot (%) | ≤ 20 | 0.091 | 0.162 | 0.313 | met |
+| lock_typical (kHz, code 38) | 95 to 105 | tt | 101.27 | 100.007 | met |
+| trimmed_frequency (%, 27 °C, 1.8 V) | ≤ 1 | tt | 0.378 (code 36) | 0.007 (code 38) | met |
+| | | ss_cold | 0.441 (code 60) | 0.247 (code 61) | met |
+| | | ff_hot | 0.132 (code 1) | 0.023 (code 4) | met |
+| iref_rejection (%) | ≤ 0.5 | tt | 0.024 | 0.091 | met |
+| | | ss_cold | 0.025 | 0.068 | met |
+| | | ff_hot | 0.033 | 0.121 | met |
+| line_sensitivity (%/V) | ≤ 1 | tt | 0.079 | 0.283 | met |
+| | | ss_cold | 0.117 | 0.193 | met |
+| | | ff_hot | 0.051 | 0.392 | met |
+| tc_box (ppm/°C, trimmed code) | ≤ 150 | tt | 41.4 | 39.2 | met |
+| | | ss_cold | 61.8 | 59.0 | met |
+| | | ff_hot | 61.3 | 62.1 | met |
+| tc_box_stretch (ppm/°C) | ≤ 60 | tt | 41.4 | 39.2 | stretch, met |
+| supply_square (%) | ≤ 0.2 | tt | 0.043 | 0.023 | met |
+| | | ss_cold | 0.036 | 0.050 | met |
+| | | ff_hot | 0.023 | 0.018 | met |
+| startup (ms from the ramp) | ≤ 2 | tt | 0.414 | 0.734 | met |
+| | | ss_cold | 0.605 | 0.834 | met |
+| | | ff_hot | 0.419 | 0.647 | met |
+| power (µW) | ≤ 1.5 | tt | 0.728 | 0.815 | met |
+| power_budget (µW) | ≤ 0.76 | tt | 0.728 | 0.815 | stretch, missed (pending) |
+| step_overshoot (%) | ≤ 20 | tt | 0.091 | 0.245 | met |
+| | | ss_cold | 0.162 | 1.41 | met |
+| | | ff_hot | 0.313 | 1.78 | met |
 | untrimmed_sigma, phase_margin, model_agreement | | | | | model not built |
 | logic_bench, logic_reset, flow_slack, flow_violations | | | | | not built |
 
-The figures are from the `signoff run` in the `.ci/run` of commit f02c3af on a clean
-clone, the first with the wire loads out of the block files, and the `.ci/run` of
-commit e018c5e gave the same figures to the digits shown. The drawn core's own row,
-core_lock_typical, reads 96.43 kHz on the extraction at tt (Layout, below); no other row
-has an extracted figure yet. The tc bench trims with the code that R(code)
-predicts from one lock at 27 °C, so it can land one code away from the trim bench, as
-it did at ff_hot on an earlier commit; in this run both chose the same codes. The open items and the reason for each are in `signoff/pending`.
+Moves of more than 0.2 % of F or 10 ppm/°C, and their causes:
 
-Every run prints its pull-in, the first CLK cycle after release against the locked
-frequency. Released from the precharge at code 38, the loop starts 4.7 % fast at tt,
-8.4 % slow at ss_cold and 4.8 % fast at ff_hot (the trim runs). At the trimmed codes it
-starts 6.4 % fast at tt, 25 % slow at ss_cold (code 60) and 36 % fast at ff_hot (code 1),
-because the precharge follows the process and not the trim. Start-ups from the supply
-ramp lock 0.41 to 0.60 ms after the ramp starts, with RST_N released at 0.31 ms.
+- lock_typical, −1.25 %. SW carries 33.9 fF of wiring and IC 9.1 fF, which charge with
+  C_SW and add 3.5 % to it; C_SW is drawn 3.7 % smaller for them
+  (doc/notes/csw-extracted-wiring.md). The current block files on the schematic lock at
+  105.03 kHz at tt (`signoff sim signoff/eldtick.toml lock --corner tt --schematic` on
+  commit 55a67c5), so schematic to extraction is −4.8 %, of which the SW and IC wiring
+  are 3.5 %; the other 1.3 % has not been traced to a net.
+- trimmed_frequency at tt, 0.37 % of F. The residue is where the lock falls on the code
+  grid, whose steps are 0.63 to 1.05 %; the extracted tt lock at code 38 lands 0.007 %
+  from 100 kHz.
+
+The other moves stay within 0.2 % of F (the largest, trimmed_frequency at ss_cold, is
+0.19 %, and line at ff_hot moves 0.12 % over the 0.36 V range) and 3 ppm/°C. Start-up and overshoot are not frequency figures; both
+grew with the changes above, and neither has been traced to one of them.
+
+The tc bench trims with the code that R(code) predicts from one lock at 27 °C, and in
+this run it chose the trim bench's codes. Every run prints its pull-in, the first CLK
+cycle after release against the locked frequency. Released from the precharge at code
+38, the loop starts 9.2 % fast at tt, 26 % slow at ss_cold and 2.5 % fast at ff_hot
+(`iref`, 100 nA); in the trim searches at 27 °C, 26 % slow at ss_cold (code 61) and
+45 % fast at ff_hot (code 4), because the precharge follows the process and not the
+trim. The
+power bench's 452.7 nA splits, in its schematic run with the same block files, into
+328.1 nA for the mirror (I_REF and its copies, which feed the other blocks), 34.0 nA
+for the VCO, 22.5 nA for the sequencer, 9.8 nA for the CLK buffer, 8.2 nA for the
+switch drivers and 4.0 nA for the OTA's output branch, 406.6 nA in all; the other
+46 nA come with the extracted wiring and have not been traced to nets.
 
 | Check | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| start from VCTL at VSS, V_H high, RST_N high: lock (ms) | 1.93 | 2.84 | 1.18 | `stall` |
-| its bound, slew V_lock·C_OUT/I_max plus 1 ms (ms) | 2.41 | 3.26 | 2.00 | `stall` |
-| transistor sequencer on a PWL CKV: miscounts | 0 | 0 | 0 | `counter` |
-| CLK duty (%), shortest pulse (µs) | 50.0, 5.00 | 50.0, 5.00 | 50.0, 5.00 | `counter` |
+| start from VCTL at VSS, V_H high, RST_N high: lock (ms) | 1.98 | 2.93 | 1.22 | `stall` |
+| its bound, slew V_lock·C_OUT/I_max plus 1 ms (ms) | 2.46 | 3.33 | 2.05 | `stall` |
+| transistor sequencer on the VCO's own CKV: miscounts | 0 | 0 | 0 | `counter` |
+| its CKV (kHz), CLK duty (%), shortest pulse (µs) | 394.9, 50.0, 5.06 | 399.7, 50.0, 5.00 | 400.4, 50.0, 4.99 | `counter` |
 | OTA output sign faults, V_H from VSS to VDD | 0 | 0 | 0 | `amp` |
+| VCO monotonicity faults | 0 | 0 | 0 | `vco` |
+| VCO top at VCTL = VDD − 0.3 V, extracted (kHz), against 400 kHz | 2339, 5.85 | 703, 1.76 | 4331, 10.8 | `vco_top` |
 
-Block benches at the three corners, from `make blocks` in the `.ci/run` of commit
-aa1b37b (recorded in doc/block-benches.txt), before the wire loads left the block files.
-The VCO is the block that moved most without them: in the `.ci/run` of commit f02c3af
-its floor and top are 237 / 2303 kHz at tt, 156 / 1024 kHz at ss_cold and 187 / 3055 kHz
-at ff_hot, with no monotonicity fault.
+These are from `make blocks` in the same `.ci/run`. The stall start takes V_H to
+VDD − 0.5 V and VCTL to VSS with RST_N high, and its bound integrates C_OUT/I over the
+OTA's output current measured along the way from VSS to the lock VCTL. The block
+benches run on the block files, with no wiring:
 
 | Block | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | mirror | IREF pin (V) | 0.744 | 0.449 | 1.053 |
 | mirror | IC/IR change from 0.1 to 0.65 V (%) | 0.005 | 0.004 | 0.006 |
 | mirror | IC compliance, 1 % of IC (V) | 1.197 | 0.959 | 1.444 |
-| rref | R at code 0 / 38 / 63 (MΩ) | 5.17 / 3.93 / 3.11 | 5.77 / 4.38 / 3.47 | 4.56 / 3.46 / 2.74 |
-| rref | box TC of R at code 38 (ppm/°C) | 40.9 | 56.9 | 63.3 |
-| csw | V_H against IC·t/C_SW | 0.983 | 0.985 | 0.981 |
-| amp | DC gain (dB) / Gm (nS) | 61.9 / 74.6 | 60.6 / 79.3 | 62.8 / 69.0 |
-| amp | offset at 0.4 V (mV) | −0.05 | 0.11 | −0.18 |
-| amp | precharge VCTL (V) | 0.885 | 1.018 | 0.730 |
-| vco | floor / top (kHz) | 182 / 1947 | 125 / 850 | 153 / 2649 |
-| vco | K_F near 400 kHz (/V), push (/V) | 7.1, 0.056 | 7.5, 0.085 | 7.7, 0.032 |
-| vco | CKV rise / fall (ns), crossings per period | 0.090 / 0.082, 2 | 0.129 / 0.135, 2 | 0.103 / 0.103, 2 |
-| counter | phase gaps chg to shr, shr to dis, dis to chg (ns) | 0.041, 0.010, −0.049 | 0.092, 0.036, −0.076 | 0.025, 0.010, −0.032 |
+| rref | R at code 0 / 38 / 63 (MΩ) | 5.17 / 3.93 / 3.11 | 5.78 / 4.38 / 3.47 | 4.56 / 3.46 / 2.74 |
+| rref | box TC of R at code 38 (ppm/°C) | 38.9 | 58.1 | 61.3 |
+| csw | V_H against IC·t/C_SW | 0.993 | 0.994 | 0.993 |
+| amp | DC gain (dB) / Gm (nS) | 67.0 / 75.0 | 66.3 / 80.3 | 67.4 / 69.1 |
+| amp | offset at 0.4 V (mV) | 0.009 | 0.093 | −0.066 |
+| vco | floor / top (kHz) | 286 / 3987 | 200 / 1431 | 147 / 6294 |
+| vco | K_F near 400 kHz (/V), push (/V) | 5.3, 0.036 | 7.8, 0.075 | 9.2, 0.027 |
+| counter | phase gaps chg to shr, shr to dis, dis to chg (ns) | 0.041, 0.009, −0.050 | 0.092, 0.035, −0.076 | 0.025, 0.010, −0.032 |
 
 The decoded discharge and charge phases overlap by under 0.08 ns at the sequencer's
 output. The csw drivers let the charge switch close while SW is still held at VSS, so
 at most 8 aC of IC goes to VSS, under 2 parts in 10⁵ of the window's charge.
 
-The counter and amp figures are from the same `make blocks` run, and the stall figures
-from the one of commit f02c3af. The stall start
-takes V_H to VDD − 0.5 V and VCTL to VSS with RST_N high, and its bound integrates
-C_OUT/I over the OTA's output current measured along the way from VSS to the lock VCTL.
-
-The power bench keeps the transistor sequencer at tt and counts four VCO edges in every
-cycle of its window. Its 404.5 nA split into 328.1 nA for the mirror (I_REF and its
-copies, which feed the other blocks), 35.9 nA for the VCO, 18.6 nA for the sequencer,
-9.9 nA for the CLK buffer, 7.9 nA for the switch drivers and 4.0 nA for the OTA's output
-branch (the CI run of commit f02c3af).
-
 Whole-loop runs simulate the synthesised sequencer gate for gate in XSPICE, with delays
 from the hd Liberty nearest the corner (`eldtick/sequencer.py`), because the kit's flops
-lose their state when ngspice steps long (doc/notes/seq-gear-trtol.md). A locked run then
-costs 251 to 288 CPU-seconds per simulated ms at tt (`cpu_s_per_ms` of the lock bench,
-which includes its operating point), and 190 to 330 in the other loop benches across the
-corners. The power bench, with the transistor sequencer under Gear, trtol = 0.2 and a
-20 ns step, costs 508. The `.ci/run` of commit e018c5e on a clean clone, with an empty
-HOME and gdstk uninstalled beforehand, took 60 minutes on 8 cores. In it the rows of
-`signoff run` took 54 minutes with `make blocks` and the drawn core's configuration
-beside them, the core's lock on its extraction alone took 41 minutes under that load,
-and the planted OTA swap was caught in 343 s.
-
-### Extracted
-
-A `make check` with the layout key set in signoff/eldtick.toml (commit 64dbcce, with
-the replica resized as in doc/notes/amp-replica-extracted.md) ran for 50 minutes and
-was stopped. The figures it gave on the extracted core are below, beside the
-schematic's from the table above.
-
-| Row | Corner | Schematic | Extracted | Cause of the move |
-|---|---|---|---|---|
-| lock_typical (kHz) | tt | 101.27 | 96.43 | 34.5 fF on SW and 9.2 fF on IC charge with C_SW |
-| trimmed_frequency (%) | tt | 0.378 (code 36) | 0.269 (code 42) | the same wiring, taken up by the trim |
-| trimmed_frequency (%) | ss_cold | 0.441 (code 60) | 1.81 (code 63, 98.19 kHz) | the ladder ends, because C_SW is not re-centred for that wiring |
-| iref_rejection (%) | tt, ss_cold | 0.024, 0.025 | 0.087, 0.065 | |
-| line_sensitivity (%/V) | tt, ss_cold | 0.079, 0.117 | 0.161, 0.099 | |
-| supply_square (%) | tt, ss_cold | 0.043, 0.036 | 0.045, 0.135 | |
-| tc_box (ppm/°C) | tt, ff_hot | 41.4, 61.3 | 40.1 (code 42), 62.0 (code 10) | |
-
-At ff_hot the nominal run from reset failed the lock test (the last five cycles 0.0156 %
-off the five before at 122.69 kHz, with VCTL steady within 20 µV), so iref, line and
-ripple gave no figure there, and at ss_cold the −20 °C tc run was still settling at the
-end of its window. In a separate lock bench on the extraction (commit d8ca9e8, replica
-as in the block file) the loop locked at 96.43, 77.36 and 122.70 kHz at tt, ss_cold and
-ff_hot, with VCTL at 0.945, 1.113 and 0.780 V against precharges of 0.886, 1.017 and
-0.734 V.
+lose their state when ngspice steps long (doc/notes/seq-gear-trtol.md). On the
+extraction a run costs 400 to 750 CPU-seconds per simulated ms, depending on the load
+of the machine (`cpu_s_per_ms`); about 110 timepoints fall at each CKV edge
+(doc/notes/ci-loop-bench-time.md). The `.ci/run` of commit 82a6203 on a clean clone,
+with an empty HOME and gdstk uninstalled beforehand and nothing else running, gave the
+same row figures and took 90.5 minutes on 8 cores (564 CPU-minutes): the rows of
+`signoff run` took 69 minutes, the planted OTA swap was caught in 754 s, and
+`make blocks` ended last, its stall runs having waited for their two job slots. That is
+over the 75 minutes we aim at. The run of commit b25582a took 109 minutes with a reset
+bench and 30 mismatch draws beside it.
 
 ### Crossings
 
@@ -171,7 +167,8 @@ outside signoff/). The block figures are in doc/crossings.md.
 The two passives-against-transistors cases fall outside the ladder, as the Trim section
 of the architecture expects (−3.3 % and +3.5 %), and they are listed in signoff/pending.
 They come from `signoff sim crossings/eldtick.toml trim --corner
-ff_hot_1v62,ff_passives_high,ss_passives_low` on commit 60ccceb.
+ff_hot_1v62,ff_passives_high,ss_passives_low` on commit 60ccceb, on the schematic; the
+trim searches at the crossings have not been run again on the extraction.
 
 ### Recorded checks
 
@@ -188,21 +185,23 @@ whereas the square of `ripple` sits on top of the corner's supply. Its figure is
 frequency of the 20 cycles after the square starts against the 20 cycles on the clean
 1.80 V before it.
 
-| Check | Corner | Figure | Limit or aim | Target |
-|---|---|---|---|---|
-| reset: back within 1 % after RST_N low for 5 ms (ms) | ff_hot | 0.083 | back within 1 %, the review's aim | `make reset` |
-| centred ripple: frequency shift (%) | tt | −0.0007 | none (supply_square allows 0.2 for the square on top of VDD) | `make ripple-centred` |
-| centred ripple: frequency shift (%) | ss_cold | +0.0016 | none | `make ripple-centred` |
-| centred ripple: frequency shift (%) | ff_hot | −0.0015 | none | `make ripple-centred` |
+| Check | Corner | Schematic | Extracted | Limit or aim | Target |
+|---|---|---|---|---|---|
+| reset: back within 1 % after RST_N low for 5 ms (ms) | ff_hot | 0.083 | 0.087 | back within 1 %, the review's aim | `make reset` |
+| centred ripple: frequency shift (%) | tt | −0.0007 | −0.060 | none (supply_square allows 0.2 for the square on top of VDD) | `make ripple-centred` |
+| centred ripple: frequency shift (%) | ss_cold | +0.0016 | +0.0021 | none | `make ripple-centred` |
+| centred ripple: frequency shift (%) | ff_hot | −0.0015 | +0.026 | none | `make ripple-centred` |
 
-In the reset run the loop locked at 129.84 kHz before the reset and at 129.83 kHz at the
-end. CLK stayed low while RST_N was low, and VCTL was held at the precharge (0.734 V)
-with a dip to 0.718 V for a fraction of a microsecond as RST_N fell, so VCTL does not run
-to a rail. The first CLK cycle after release was 5.3 % slow. The run simulated 6.6 ms
-and cost 1910 CPU-seconds (290 per simulated ms). The centred ripple runs cost 337, 308
-and 383 CPU-seconds at tt, ss_cold and ff_hot, locked at 101.27, 80.76 and 129.82 kHz.
-Both targets ran on the block files of commit f11463c, in which the wire loads left the
-schematic, which is why tt locks at 101.27 kHz here against 99.973 kHz above.
+The extracted figures are from both targets on commit b25582a; the schematic ones from
+the block files of commit f11463c, in which the wire loads left the schematic. In the
+extracted reset run the loop locked at 127.21 kHz before the reset and at 127.21 kHz at
+the end. CLK stayed low while RST_N was low, and VCTL was held near the precharge: 0.774 V
+locked, 0.759 V at its lowest while RST_N was low and 0.778 V at release, so VCTL does
+not run to a rail. The first CLK cycle after release was 2.5 % fast. The run simulated
+6.4 ms and cost 3570 CPU-seconds (559 per simulated ms, beside a `.ci/run`). The centred
+ripple runs cost 600, 531 and 670 CPU-seconds at tt, ss_cold and ff_hot and locked at
+100.01, 80.23 and 127.30 kHz. The tt shift grew from −0.0007 to −0.060 % on the
+extraction; its cause has not been traced.
 
 ## Layout
 
@@ -210,9 +209,9 @@ schematic, which is why tt locks at 101.27 kHz here against 99.973 kHz above.
 
 The core is drawn whole by one gdstk script, `layout/core.py` (`make gds`, written to
 build/gds/core.gds). It reads the five block files, asks Magic's sky130 generators for
-one cell of each device size, and places the devices in 22 rows. From the bottom they
-are the VCO group, the VCO's bias, C_OUT in nine units with the VCO's rail cap, the
-amp, the R_REF trim switches and stripes, the csw drivers, the csw switches beside
+one cell of each device size, and places the devices in 24 rows. From the bottom they
+are the VCO group, the VCO's bias, C_OUT in nine units with the VCO's caps, the amp
+(its sink and fold-bias stacks in two rows of their own), the R_REF trim switches and stripes, the csw drivers, the csw switches beside
 C_SW and C_H, the mirror's reset steering and cascodes, the bias resistor, the mirror's
 taps, and the three main legs. Each row of the main legs is ABC CBA, and a ring of
 shorted dummies surrounds the array. R_REF's stripes run in chain order with two
@@ -236,32 +235,32 @@ short met1 stubs, and only pb, FLOOR, VL, VSS, VDD and CKV leave it for the chan
 
 | Figure | Value | Run |
 |---|---|---|
-| size (µm) | 292.5 × 621.9 | `make gds` |
-| core.area_um2 | 181,920 | `signoff run signoff/core.toml --only drc,lvs,pex` |
-| core.wiring_fF | 5,103 | same |
-| devices placed | 283, of which 30 dummies | `make gds` |
-| core_lock_typical, extracted, tt, code 38 (kHz) | 96.43 (95 to 105) | lock bench on the extraction, commit d8ca9e8 |
-| wiring on SW, IC (fF) | 34.5, 9.2 | `signoff extract` |
-| on V_H, V_REF, VCTL (fF) | 69.0, 58.8, 154.9 | `signoff extract` |
+| size (µm) | 300.8 × 637.8 | `make gds`, commit 04cccf9 |
+| core_lock_typical, tt (kHz) | 100.007 (95 to 105) | `signoff run signoff/core.toml` in the `.ci/run` of commit b25582a |
+| core.area_um2 | 191,839 | `signoff run signoff/core.toml --only drc,lvs,pex`, commit 04cccf9 |
+| core.wiring_fF | 5,461 | same |
+| devices placed | 300, of which 30 dummies | `make gds` |
+| wiring on SW, IC (fF) | 33.9, 9.1 | `signoff extract` |
+| on V_H, V_REF, VCTL (fF) | 74.7, 66.9, 145.4 | `signoff extract` |
 | on the ring nodes a1, a2, a3 (fF) | 3.83, 2.38, 2.04 (14.3, 11.1, 13.9 before the group) | `signoff extract` |
 | on CKV (fF) | 8.71 | `signoff extract` |
-| VCO top at VCTL = VDD − 0.3 V, tt, ss_cold, ff_hot (kHz) | 1406, 522, 2198 | `vco_top` on the extraction |
-| the same against the 400 kHz of a 100 kHz lock | 3.51, 1.31, 5.49 | `vco_top` |
-| VCO top at sf and fs (kHz) | 387, 1604 | `vco_top` in crossings/eldtick.toml |
+| VCO top at VCTL = VDD − 0.3 V, tt, ss_cold, ff_hot (kHz) | 2339, 703, 4331 | `vco_top` on the extraction, `make blocks` in the `.ci/run` of commit b25582a |
+| the same against the 400 kHz of a 100 kHz lock | 5.85, 1.76, 10.8 | `vco_top` |
+| VCO top at sf (kHz) | 512 (1.28 times) | `vco_top` in crossings/eldtick.toml, before the OTA resize |
 
 DRC (the kit's KLayout deck and Magic's rules), LVS and PEX pass in `signoff run
 signoff/core.toml`, which also plants a layout fault (tests/faults/layout_last_join.patch,
-one stripe join of the bias resistor left out) and sees LVS refuse it. The extracted
-lock runs 4.8 % below the 101.27 kHz of the schematic at tt, mostly from the wiring on
-SW and IC that charges with C_SW (3.5 % of its 1.245 pF).
+one stripe join of the bias resistor left out) and sees LVS refuse it. The wiring on SW
+and IC charges with C_SW and adds 3.5 % to it, so C_SW is drawn 3.7 % smaller than
+the plate alone would need (doc/notes/csw-extracted-wiring.md).
 
 a1 stays above the 3 fF aimed at, because it carries the a1 buffer's four gates and
-the ring's longest track; the devices alone put about 2.4 fF on it. The top at ss_cold
-is 1.31 times what a 100 kHz lock needs, against the 1.5 we ask (`vco_top.headroom` in
-signoff/pending), and at sf the extracted VCO can't reach 400 kHz. A ring with lvt
-NMOS and a bypass cap on FLOOR gives 708 kHz at ss_cold and 512 kHz at sf on the
-extraction and is the next step (doc/notes/layout-ring-load.md). The layout notes in
-doc/notes/ (layout-*.md) give each DRC, LVS and extraction failure met on the way.
+the ring's longest track; the devices alone put about 2.4 fF on it. The ring's
+pull-downs and the a1 buffer's NMOS are lvt, and FLOOR has a 50 fF bypass, which
+brought the extracted top at ss_cold from 522 to 708 kHz. At sf the top is still under
+the 1.5 times we ask (`vco_top.headroom` in signoff/pending, doc/notes/layout-ring-load.md).
+The layout notes in doc/notes/ (layout-*.md) give each DRC, LVS and extraction failure
+met on the way.
 
 ## Pins
 
@@ -296,8 +295,8 @@ instance it finds there (`eldtick/netlist.py`), since ngspice drops it. A run th
 the lock test, or whose V_REF is more than 1 % off, makes its bench exit non-zero. The
 lock bench alone ends a run whose VCTL leaves the precharge by 0.2 V either way after
 release and gives that runaway its figure, the mean frequency of its last whole CLK
-cycles, so that a broken loop fails lock_typical (the planted OTA swap reaches a
-stop within 0.8 ms, doc/notes/fault-runaway-loop.md). The benches' own checks
+cycles, so that a broken loop fails lock_typical (on the extraction the planted OTA
+swap reaches the upper stop at 1.089 ms at tt, doc/notes/fault-runaway-loop.md). The benches' own checks
 (`counter.miscounts`, `amp.sign_faults`, `vco.mono_faults`, `vco_top.headroom`,
 `stall.bound`, `trim.code_response`) do the same unless signoff/pending lists them.
 
@@ -310,7 +309,10 @@ The project needs the `signoff` command, ngspice, Yosys, Magic, the sky130A PDK 
 $PDK_ROOT, and Python 3.11 with pip. The Python packages it imports (numpy, pytest and
 gdstk) are listed in requirements.txt, and every make target that builds installs them
 first through `make deps`, so a new machine needs no step of its own. The layout plot
-needs the klayout module of $PYTHON_EXE.
+needs the klayout module of $PYTHON_EXE. From a clean clone of commit a457393, in a new
+`python3 -m venv` with an empty HOME, `make lock` installed them, drew the core and
+locked at 100.007 kHz and 0.815 µW at tt in 23 minutes; `make check` is what CI runs,
+and its `.ci/run` on a clean clone with gdstk removed first passed (Results).
 Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on the open list in `signoff/pending`.
 
@@ -333,7 +335,7 @@ uses them.
 tt (mismatch/blocks.toml). Neither is part of CI, and both record their figures in
 doc/crossings.md and doc/budget.rst.
 
-`make reset` and `make ripple-centred` run the recorded checks, about 32 and 7 minutes on
-one and three cores. Neither is part of CI.
+`make reset` and `make ripple-centred` run the recorded checks, about 60 and 12 minutes on
+one and three cores on the extraction. Neither is part of CI.
 
 `make gmid` writes the gm/ID tables used for sizing to build/gmid/.

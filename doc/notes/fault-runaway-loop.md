@@ -49,3 +49,30 @@ schematic. There the loop starts fast, so the swapped OTA drives VCTL up: at tt
 (`signoff sim` of the lock bench on a patched copy of commit ef83f79) it reached the
 stop at 1.086 V after 0.801 ms with V_H at 0.106 V and V_REF at 0.400 V, and the bench
 gave 375.2 kHz with `runaway = 1` for 400 CPU-s.
+
+## On the extracted rows
+
+With the layout key set, the rows and so the fault's check run on the extraction, with
+the lvt ring, the replica set on the extraction (precharge 0.925 V at tt) and the OTA
+sized for offset. The faulted lock run at tt in the faults check of the `.ci/run` of
+commit b25582a no longer slides down: it holds for about 0.3 ms after release and then
+runs up. Its traces, read from that run's lock.data:
+
+| Time (ms) | VCTL (V) | V_H (V) | V_REF (V) | Last CLK cycle (kHz) |
+|---|---|---|---|---|
+| 0.31 (release) | 0.925 | 0.688 | 0.394 | |
+| 0.40 | 0.924 | 0.354 | 0.396 | 109.5 |
+| 0.50 | 0.924 | 0.356 | 0.398 | 109.0 |
+| 0.60 | 0.923 | 0.369 | 0.400 | 108.6 |
+| 0.70 | 0.958 | 0.295 | 0.399 | 135.7 |
+| 0.80 | 1.003 | 0.214 | 0.400 | 185.9 |
+| 0.90 | 1.045 | 0.158 | 0.400 | 250.3 |
+| 1.00 | 1.088 | 0.121 | 0.400 | 324.9 |
+| 1.089 (stop) | 1.125 | 0.101 | 0.400 | 387.0 |
+
+The run reached the upper stop, precharge + 0.2 V, at 1.089 ms, 21 µs before the end of
+its 1.11 ms window, and the bench gave 383.66 kHz with `runaway = 1` for 824 CPU-s, so
+lock_typical failed and the fault was caught. V_REF stayed at I_REF·R(code). The `.ci/run`
+of commit 04cccf9 gave the same figures. The stop is reached late in the window: why
+VCTL holds for 0.3 ms while V_H sits 40 mV below V_REF has not been traced, and a
+faulted run that held a little longer would end unlocked and fail as a crash.

@@ -62,11 +62,17 @@ the 1.5 we ask (`vco_top.headroom` in signoff/pending).
 The fall along the floor comes from FLOOR itself. Its DC level does not move with
 VCTL (0.4396 V from VCTL = 0 to 0.6 V at tt), but the ring kicks it through the starve
 gates, and the control device's gate capacitance on it changes with VCTL. A bypass cap
-on FLOOR removes the fall. The lvt ring with that cap is the next step. On the
-schematic its vco bench gives no monotonicity fault at tt, ss_cold, ff_hot, sf, fs and
-ff at 85 °C and 1.62 V, with floors of 286, 200, 147, 235, 179 and 148 kHz (the tt
-floor is above the 240 kHz that the crossings' vco_floor row asks) and 31 to 65 nA
-from VDD. It was not taken into the block files yet, because its replica setting and
-the loop rows have not been run on it. With the standard NMOS the
-extracted top at sf is 387 kHz, under the 400 kHz a lock there needs, so the trim
-search at sf cannot lock.
+on FLOOR removes the fall. On the schematic the lvt ring with that cap gives no
+monotonicity fault at tt, ss_cold, ff_hot, sf, fs and ff at 85 °C and 1.62 V, with
+floors of 286, 200, 147, 235, 179 and 148 kHz and 31 to 65 nA from VDD. The tt floor
+is above the 240 kHz of the crossings' vco_floor row, a stretch row outside CI.
+
+## Taken
+
+The lvt ring and a1 buffer with the 5 × 5 µm MIM on FLOOR are now in spice/vco.spice,
+and the loop rows run on it with the replica set again
+(doc/notes/amp-replica-extracted.md). Drawn, its extracted top at VCTL = VDD − 0.3 V is
+2334, 708 and 4360 kHz at tt, ss_cold and ff_hot (`vco_top` through `signoff sim` on
+signoff/core.toml), 5.84, 1.77 and 10.9 times the 400 kHz a lock needs. At sf it is
+still 512 kHz, 1.28 times, under the 1.5 we ask at the process crossings
+(`vco_top.headroom` and `crossing_sf_trim` in signoff/pending).

@@ -14,4 +14,4 @@ Numerical. A pulse source puts breakpoints on its edges, so ngspice places time 
 
 ## Fix
 
-Whole-loop runs replace the transistor sequencer by the same gates in XSPICE (`eldtick/sequencer.py`, from build/seq/seq.v), behind bridges at VDD/2, with each gate's delay and each output's transition from the hd Liberty nearest the corner. The loop at tt then locks at 99.97 kHz with four CKV edges in every cycle, at about 260 CPU-s per simulated ms including the operating point. The transistor sequencer is simulated on its own in the `counter` bench on a PWL clock at a 0.05 ns step, and in the `power` bench at tt under the old setting, where the bench's lock test checks four edges in each of its ten cycles.
+Whole-loop runs replace the transistor sequencer by the same gates in XSPICE (`eldtick/sequencer.py`, from build/seq/seq.v), behind bridges at VDD/2, with each gate's delay and each output's transition from the hd Liberty nearest the corner. The loop at tt then locks at 99.97 kHz with four CKV edges in every cycle, at about 260 CPU-s per simulated ms including the operating point. The transistor sequencer is simulated on its own in the `counter` bench on the VCO's CKV, at a 0.05 ns step around each CKV edge, and in the `power` bench at tt under the old setting, where the bench's lock test checks four edges in each of its ten cycles.
