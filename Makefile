@@ -37,7 +37,7 @@ test: deps
 signoff: signoff-models signoff-core
 
 # CI's 8 cores: six loop benches at a time, each with up to three ngspice runs, beside
-# the core's lock and two block benches
+# the core's lock and three block benches
 signoff-models: all
 	signoff run signoff/eldtick.toml -j 6
 
@@ -58,10 +58,11 @@ include $(wildcard mk/*.mk)
 
 # Block benches, the transistor sequencer and the stall start at the three corners. No
 # row uses them, so signoff run skips them; a bench whose own check fails exits non-zero.
-BLOCK_BENCHES := mirror rref trimsw csw window amp vco counter stall
+# The stall runs, the longest, go first.
+BLOCK_BENCHES := stall counter vco amp mirror rref trimsw csw window
 blocks: all
 	mkdir -p build
-	( signoff sim signoff/eldtick.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 2 \
+	( signoff sim signoff/eldtick.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j 3 \
 	    --out build/signoff/blocks; status=$$?; \
 	  signoff sim signoff/core.toml vco_top --corner tt,ss_cold,ff_hot -j 2 \
 	    --out build/signoff/blocks_core || status=1; exit $$status ) > build/blocks.txt 2>&1; \

@@ -32,7 +32,8 @@ T_RELEASE = 50e-9          # runs that start from the operating point in reset
 T_SETTLE = 500e-6          # from the precharge in reset, every corner
 T_SETTLE_RAMP = 600e-6     # from the supply ramp, the lock bench at tt
 VCTL_HEADROOM = 0.3        # highest VCTL asked of the OTA, below VDD; it tops out 0.2 V below
-RUNAWAY_SPAN = 0.2         # VCTL this far from the precharge ends a lock run, a factor 4 in F
+RUNAWAY_SPAN = 0.12        # VCTL this far from the precharge ends a lock run, about 2.1 in F;
+                           # pull-in needs at most 0.06 V (45 % fast, ff_hot)
 RUNAWAY_ARM = 20e-6        # after release, before the stops count
 WINDOW = 5                 # cycles averaged for a locked frequency
 LOCK_DRIFT_PCT = 0.01      # lock test: last window against the one before
