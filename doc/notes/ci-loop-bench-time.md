@@ -2,9 +2,10 @@
 
 ## What we saw
 
-The project's CI on commit ef3c876 ended `SIGNOFF FAIL eldtick` with `failed: spec`
-after 6011 s, where a `.ci/run` of the same circuit (commit 04cccf9) on a clean clone
-here had ended `SIGNOFF OPEN` after 102 minutes with every row met. The part of CI's
+The project's CI on an earlier submission of this circuit ended `SIGNOFF FAIL eldtick`
+with `failed: spec` after 6011 s, where a `.ci/run` of the same circuit on a clean clone
+here had ended `SIGNOFF OPEN` after 102 minutes with every row met (neither commit is in
+the history kept). The part of CI's
 output that we could read lists only the unbuilt rows, so which row failed is not known.
 
 In the run here the load was heavy: `make check` ran the eldtick rows with signoff's
@@ -19,22 +20,22 @@ them, ripple at ff_hot, cost 876 CPU-s, which at the 2.7 times the core's lock s
 ## Fix
 
 - Every loop bench in signoff/eldtick.toml has `minutes = 60`.
-- `make check` runs the eldtick rows with `-j 6` (`-j 4` in commit b25582a, which left
-  cores idle at the end of the rows), the block benches with `-j 2` and the core's
-  configuration with `-j 1`.
+- `make check` runs the eldtick rows with `-j 6` (`-j 4` before, which left cores idle
+  at the end of the rows), the block benches with `-j 3`, the stall runs first, and the
+  core's configuration with `-j 1`.
 - The loop windows follow the settling measured in that CI run (every lock run's drift
   below 0.01 % from 0.52 ms after release from reset at the slowest, tc at ss_cold and
   −20 °C): a run from reset now ends 0.70 ms after release instead of 0.80, and the
   start-up run 1.4 ms after the ramp starts instead of 2.1 (locked by 1.10 ms at
   ss_cold). The lock bench keeps its 1.11 ms from the ramp.
 - Timestep counts show where the cost lies. These are scratch ngspice runs, outside
-  signoff, of the code-38 deck of the trim bench at tt from the `.ci/run` of commit
-  04cccf9, cut to 60 µs from reset: in 30 µs of it 70 % of the timepoints lie within
+  signoff, of the code-38 deck of the trim bench at tt from a `.ci/run` of the same
+  circuit, cut to 60 µs from reset: in 30 µs of it 70 % of the timepoints lie within
   100 ns of a CKV edge, about 110 per edge, and the runs with KLU, trtol = 10, itl4 = 30,
   a minimum breakpoint or ten times slower XSPICE bridge edges took the same count to
   within 3 %. reltol = 1e-3 cut it by 16 %, but doc/notes/loop-reltol-jitter.md records
   the CLK jitter that setting gave. chgtol = 1e-13 cut it by 24 %; on the code-38 deck of
-  the trim bench at ff_hot from the `.ci/run` of commit b25582a (0.70 ms, scratch runs
+  the trim bench at ff_hot from a `.ci/run` of the same circuit (0.70 ms, scratch runs
   read by our own script for the last five-cycle window and cycle spread, with no V_REF
   check) it moved the locked CLK from 128.135 to 128.155 kHz and its cycle-to-cycle
   spread from 9 to 83 ppm, so it was not taken.
