@@ -135,7 +135,7 @@ C_SW is drawn 3.7 % smaller and code 38 locks near 100 kHz at tt on the extracti
 (doc/notes/csw-extracted-wiring.md). The ideal F = 1/(2·R_REF·C_SW) with the plate alone
 therefore points at lower codes than the loop needs: 30.7 (tt), 56.4 (ss_cold) and
 below 0 (ff_hot) in ``rref``, against 38, 61 and 4 found by the ``trim`` bench on the
-extraction in the ``.ci/run`` of commit b25582a. The measured codes leave 2 codes at the
+extraction in the ``.ci/run`` of commit e067678. The measured codes leave 2 codes at the
 top at ss_cold and 4 at the bottom at ff_hot.
 
 Power follows the plan's table of 390 nA, with the measured block currents in the

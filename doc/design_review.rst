@@ -319,11 +319,11 @@ Drawn core, second review
      - The lock bench ended a runaway run with an error, so the planted OTA swap gave
        no figure and was not caught.
      - the faults check fails
-     - a lock run whose VCTL leaves the precharge by 0.2 V either way after release
+     - a lock run whose VCTL leaves the precharge by 0.12 V either way after release
        ends and gives the mean frequency of its last whole cycles; the bench exits 0
        and lock_typical fails
      - the planted OTA swap in ``signoff run signoff/eldtick.toml`` on the
-       extraction (``.ci/run`` of commit b25582a: stop at 1.089 ms, 383.66 kHz,
+       extraction (``.ci/run`` of commit e067678: stop at 0.898 ms, 244.53 kHz,
        caught); doc/notes/fault-runaway-loop.md
    * - 37
      - ``make lock`` and ``make check`` failed on a new machine without gdstk.
@@ -381,5 +381,5 @@ Drawn core, second review
      - ``minutes = 60`` on every loop bench of signoff/eldtick.toml, six of them at a
        time in ``make check``, and shorter windows from the measured settling
        (doc/notes/ci-loop-bench-time.md)
-     - ``.ci/run`` of commit 82a6203 on a clean clone (90.5 minutes, over the 75
-       aimed at)
+     - ``.ci/run`` of commit e067678 on a clean clone (67.8 minutes, within the
+       75 aimed at)

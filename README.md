@@ -32,13 +32,13 @@ RST_N is low the OTA is cut off its output capacitor, and VCTL is precharged by 
 replica of the VCO's control path that takes the IC branch, so every release starts
 near the lock voltage: at code 38 on the extraction, 14 mV above it at tt, 38 mV below
 at ss_cold and 4 mV above at ff_hot (`stall` and `startup` in the `.ci/run` of commit
-b25582a).
+e067678).
 
 ## Results
 
 Every row is judged on the extracted core: the layout key of signoff/eldtick.toml hands
 each bench the flat netlist that signoff extracts from the drawn core. The extracted
-column is the `signoff run` in the `.ci/run` of commit b25582a on a clean clone (SIGNOFF
+column is the `signoff run` in the `.ci/run` of commit e067678 on a clean clone (SIGNOFF
 OPEN, every failing item in signoff/pending). The schematic column is the `.ci/run` of
 commit e018c5e, on the block files before the lvt ring, the FLOOR bypass, the smaller
 C_SW, the replica set on the extraction and the OTA sized for offset. Every loop figure
@@ -144,13 +144,11 @@ from the hd Liberty nearest the corner (`eldtick/sequencer.py`), because the kit
 lose their state when ngspice steps long (doc/notes/seq-gear-trtol.md). On the
 extraction a run costs 400 to 750 CPU-seconds per simulated ms, depending on the load
 of the machine (`cpu_s_per_ms`); about 110 timepoints fall at each CKV edge
-(doc/notes/ci-loop-bench-time.md). The `.ci/run` of commit 82a6203 on a clean clone,
-with an empty HOME and gdstk uninstalled beforehand and nothing else running, gave the
-same row figures and took 90.5 minutes on 8 cores (564 CPU-minutes): the rows of
-`signoff run` took 69 minutes, the planted OTA swap was caught in 754 s, and
-`make blocks` ended last, its stall runs having waited for their two job slots. That is
-over the 75 minutes we aim at. The run of commit b25582a took 109 minutes with a reset
-bench and 30 mismatch draws beside it.
+(doc/notes/ci-loop-bench-time.md). The `.ci/run` of commit e067678 on a clean clone,
+with an empty HOME and gdstk uninstalled beforehand and nothing else running, took
+67.8 minutes on 8 cores (475 CPU-minutes): the rows of `signoff run` took 62 minutes,
+`make blocks` ended half a minute before them, and the planted OTA swap was then
+caught in 307 s, on one core.
 
 ### Crossings
 
@@ -235,16 +233,16 @@ short met1 stubs, and only pb, FLOOR, VL, VSS, VDD and CKV leave it for the chan
 
 | Figure | Value | Run |
 |---|---|---|
-| size (µm) | 300.8 × 637.8 | `make gds`, commit 04cccf9 |
-| core_lock_typical, tt (kHz) | 100.007 (95 to 105) | `signoff run signoff/core.toml` in the `.ci/run` of commit b25582a |
-| core.area_um2 | 191,839 | `signoff run signoff/core.toml --only drc,lvs,pex`, commit 04cccf9 |
+| size (µm) | 300.8 × 637.8 | `make gds` in the `.ci/run` of commit e067678 |
+| core_lock_typical, tt (kHz) | 100.007 (95 to 105) | `signoff run signoff/core.toml` in the same `.ci/run` |
+| core.area_um2 | 191,839 | same |
 | core.wiring_fF | 5,461 | same |
 | devices placed | 300, of which 30 dummies | `make gds` |
 | wiring on SW, IC (fF) | 33.9, 9.1 | `signoff extract` |
 | on V_H, V_REF, VCTL (fF) | 74.7, 66.9, 145.4 | `signoff extract` |
 | on the ring nodes a1, a2, a3 (fF) | 3.83, 2.38, 2.04 (14.3, 11.1, 13.9 before the group) | `signoff extract` |
 | on CKV (fF) | 8.71 | `signoff extract` |
-| VCO top at VCTL = VDD − 0.3 V, tt, ss_cold, ff_hot (kHz) | 2339, 703, 4331 | `vco_top` on the extraction, `make blocks` in the `.ci/run` of commit b25582a |
+| VCO top at VCTL = VDD − 0.3 V, tt, ss_cold, ff_hot (kHz) | 2339, 703, 4331 | `vco_top` on the extraction, `make blocks` in the `.ci/run` of commit e067678 |
 | the same against the 400 kHz of a 100 kHz lock | 5.85, 1.76, 10.8 | `vco_top` |
 | VCO top at sf (kHz) | 512 (1.28 times) | `vco_top` in crossings/eldtick.toml, before the OTA resize |
 
@@ -293,10 +291,11 @@ sequencer of `eldtick/sequencer.py` in place of the synthesised cells (but for p
 pins V_REF at the start, and restores res_xhigh_po's temperature coefficient on every
 instance it finds there (`eldtick/netlist.py`), since ngspice drops it. A run that fails
 the lock test, or whose V_REF is more than 1 % off, makes its bench exit non-zero. The
-lock bench alone ends a run whose VCTL leaves the precharge by 0.2 V either way after
+lock bench alone ends a run whose VCTL leaves the precharge by 0.12 V either way after
 release and gives that runaway its figure, the mean frequency of its last whole CLK
 cycles, so that a broken loop fails lock_typical (on the extraction the planted OTA
-swap reaches the upper stop at 1.089 ms at tt, doc/notes/fault-runaway-loop.md). The benches' own checks
+swap reaches the upper stop at 0.898 ms at tt and gives 244.5 kHz,
+doc/notes/fault-runaway-loop.md). The benches' own checks
 (`counter.miscounts`, `amp.sign_faults`, `vco.mono_faults`, `vco_top.headroom`,
 `stall.bound`, `trim.code_response`) do the same unless signoff/pending lists them.
 

@@ -42,8 +42,15 @@ them, ripple at ff_hot, cost 876 CPU-s, which at the 2.7 times the core's lock s
 
 ## Result
 
-The `.ci/run` of commit 82a6203 on a clean clone, with nothing else on the machine,
-passed in 90.5 minutes against 102 before, with the same figures as commit b25582a; the
-rows took 69 minutes, then the fault 754 s, and `make blocks` ended last, since its three
-stall runs (about 1300 CPU-s each) waited for its two job slots. The 75 minutes aimed
-at are not reached: the eldtick rows alone cost about 25,000 CPU-s on the loaded machine.
+An earlier `.ci/run` of the same circuit on a clean clone (its commit is not in the
+history), with nothing else on the machine, passed in 90.5 minutes against 102 before:
+the rows took 69 minutes, then the fault 754 s, and `make blocks` ended last, since its
+three stall runs (about 1300 CPU-s each) waited for its two job slots. The stall runs
+now go first in `make blocks`, which has three job slots, and the lock bench's runaway
+stop moved from 0.2 to 0.12 V from the precharge (doc/notes/fault-runaway-loop.md).
+
+The `.ci/run` of commit e067678 on a clean clone, with an empty HOME, gdstk removed
+first and nothing else on the machine, passed in 67.8 minutes (475 CPU-minutes): the
+rows of `signoff run` took 3738 s and cost 21,200 CPU-s by their own `cpu_s`,
+`make blocks` ended half a minute before them, and the faults check then ran alone for
+307 s. The load average, read now and then during the run, was 9 to 19 until the faults check.

@@ -16,8 +16,8 @@ centred for the plate alone, has no room left at its high end at ss_cold.
 
 C_SW is drawn at 24.34 µm instead of 24.8 µm, 3.7 % less plate, so that plate and
 wiring together give 100 kHz near code 38 at tt. On the extraction the trim search now
-lands at code 61 at ss_cold (0.250 %), code 38 at tt (0.007 %) and code 4 at ff_hot
-(0.023 %), in the `.ci/run` of commit 04cccf9 on a clean clone.
+lands at code 61 at ss_cold (0.247 %), code 38 at tt (0.007 %) and code 4 at ff_hot
+(0.023 %), in the `.ci/run` of commit e067678 on a clean clone.
 
 The block benches on the schematic (csw, rref's spare range) see the plate without its
 wiring and read 3.7 % less C_SW than the loop does.

@@ -25,8 +25,9 @@ to 0.45 V at ss_cold, and at ff_hot to the OTA's top (1.67 V), where the VCO ran
 ## A runaway is a result
 
 The lock bench now reads the precharge VCTL from the operating point in reset and ends
-a run whose VCTL leaves it by 0.2 V either way after release (a factor of about 4 in
-F), which a working loop never does (it locks 2 to 62 mV above the precharge). Such a
+a run whose VCTL leaves it by a set span either way after release, which a working
+loop never does (it locks 2 to 62 mV above the precharge). The span was 0.2 V (a
+factor of about 4 in F) and is now 0.12 V (about 2.1 in F), see below. Such a
 run gives its figure, the mean frequency of its last whole CLK cycles, and `runaway =
 1`, and the bench exits 0, so lock_typical fails. The other loop benches keep no stop
 and still fail a run that does not pass the lock test.
@@ -54,9 +55,9 @@ gave 375.2 kHz with `runaway = 1` for 400 CPU-s.
 
 With the layout key set, the rows and so the fault's check run on the extraction, with
 the lvt ring, the replica set on the extraction (precharge 0.925 V at tt) and the OTA
-sized for offset. The faulted lock run at tt in the faults check of the `.ci/run` of
-commit b25582a no longer slides down: it holds for about 0.3 ms after release and then
-runs up. Its traces, read from that run's lock.data:
+sized for offset. The faulted lock run at tt in the faults check of `signoff run` no
+longer slides down: it holds for about 0.3 ms after release and then runs up. Its
+traces, read from lock.data of the faults check in the `.ci/run` of commit e067678:
 
 | Time (ms) | VCTL (V) | V_H (V) | V_REF (V) | Last CLK cycle (kHz) |
 |---|---|---|---|---|
@@ -66,13 +67,16 @@ runs up. Its traces, read from that run's lock.data:
 | 0.60 | 0.923 | 0.369 | 0.400 | 108.6 |
 | 0.70 | 0.958 | 0.295 | 0.399 | 135.7 |
 | 0.80 | 1.003 | 0.214 | 0.400 | 185.9 |
-| 0.90 | 1.045 | 0.158 | 0.400 | 250.3 |
-| 1.00 | 1.088 | 0.121 | 0.400 | 324.9 |
-| 1.089 (stop) | 1.125 | 0.101 | 0.400 | 387.0 |
+| 0.85 | 1.024 | 0.184 | 0.400 | 215.6 |
+| 0.898 (stop) | 1.045 | 0.161 | 0.400 | 250.3 |
 
-The run reached the upper stop, precharge + 0.2 V, at 1.089 ms, 21 µs before the end of
-its 1.11 ms window, and the bench gave 383.66 kHz with `runaway = 1` for 824 CPU-s, so
-lock_typical failed and the fault was caught. V_REF stayed at I_REF·R(code). The `.ci/run`
-of commit 04cccf9 gave the same figures. The stop is reached late in the window: why
-VCTL holds for 0.3 ms while V_H sits 40 mV below V_REF has not been traced, and a
-faulted run that held a little longer would end unlocked and fail as a crash.
+In an earlier `.ci/run` of the same circuit with the stop at precharge + 0.2 V (its
+commit is not in the history), the faulted run followed the same traces to 0.898 ms and
+went on to the stop at 1.089 ms (VCTL 1.125 V, 387.0 kHz for the last cycle), 21 µs
+before the end of its 1.11 ms window, for 824 CPU-s. A faulted run that held a little
+longer would have ended unlocked and failed as a crash, so the stop now sits at
+precharge + 0.12 V, still twice the 0.06 V that the largest pull-in needs (45 % fast,
+ff_hot). The run reached it at 0.898 ms, 0.2 ms before the end of the window, and the
+bench gave 244.53 kHz with `runaway = 1` for 297 CPU-s, so lock_typical failed and the
+fault was caught. V_REF stayed at I_REF·R(code). Why VCTL holds for 0.3 ms while V_H
+sits 40 mV below V_REF has not been traced.
