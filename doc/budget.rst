@@ -92,7 +92,7 @@ of F, so the offset's σ is σ(V_os)/V_REF.
 .. [1] ``make blocks``, the ``rref`` bench.
 .. [2] ``signoff sim signoff/eldtick.toml amp mirror window --corner tt,ss_cold,ff_hot``,
    the offset and IC/IR from ``amp`` and ``mirror``, C_SW', δ and leakage from ``window``.
-.. [3] ``make mismatch`` on commit b25582a, 30 fixed seeds at tt, figures in
+.. [3] ``make mismatch`` on commit e067678, 30 fixed seeds at tt, figures in
    build/mismatch.txt.
 .. [4] The ``trimsw`` bench through ``signoff sim`` at tt, ss_cold and ff_hot. Code 0 adds
    −0.15 / −0.11 / −0.09.

@@ -338,7 +338,7 @@ Drawn core, second review
      - the input pair at 5 µm by 20 µm, the sinks and fold bias as three 1 µm by
        20 µm units in series, the output mirror at l = 16 µm: σ(V_os) 1.92 mV at tt
        over the 30 seeds. The pair adds about 90 fF to V_H (27 % of C_H with the rest)
-     - ``make mismatch`` on commit b25582a (offset_sigma 1.92 mV, met);
+     - ``make mismatch`` on commit e067678 (offset_sigma 1.92 mV, met);
        doc/notes/amp-offset-mismatch.md
    * - 39
      - The counter bench drives the sequencer with CKV edges typed in from a vco run.

@@ -721,8 +721,13 @@ BENCHES = {"rref": rref, "lock": lock, "power": power, "iref": iref, "trim": tri
 
 
 def main(argv):
+    """BENCH [--settle-us N]: N in place of T_SETTLE, for runs released far from lock."""
+    global LOCK_STOP
+    if len(argv) == 3 and argv[1] == "--settle-us":
+        LOCK_STOP = T_RELEASE + float(argv[2]) * 1e-6 + (2 * WINDOW + 2) / 60e3
+        argv = argv[:1]
     if len(argv) != 1 or argv[0] not in BENCHES:
-        sys.exit(f"usage: python3 -m eldtick.benches {{{','.join(BENCHES)}}}")
+        sys.exit(f"usage: python3 -m eldtick.benches {{{','.join(BENCHES)}}} [--settle-us N]")
     try:
         BENCHES[argv[0]]()
     except (RuntimeError, ValueError, OSError) as error:

@@ -83,7 +83,7 @@ Moves of more than 0.2 % of F or 10 ppm/°C, and their causes:
   C_SW and add 3.5 % to it; C_SW is drawn 3.7 % smaller for them
   (doc/notes/csw-extracted-wiring.md). The current block files on the schematic lock at
   105.03 kHz at tt (`signoff sim signoff/eldtick.toml lock --corner tt --schematic` on
-  commit 55a67c5), so schematic to extraction is −4.8 %, of which the SW and IC wiring
+  commit e067678), so schematic to extraction is −4.8 %, of which the SW and IC wiring
   are 3.5 %; the other 1.3 % has not been traced to a net.
 - trimmed_frequency at tt, 0.37 % of F. The residue is where the lock falls on the code
   grid, whose steps are 0.63 to 1.05 %; the extracted tt lock at code 38 lands 0.007 %
@@ -100,11 +100,14 @@ cycle after release against the locked frequency. Released from the precharge at
 (`iref`, 100 nA); in the trim searches at 27 °C, 26 % slow at ss_cold (code 61) and
 45 % fast at ff_hot (code 4), because the precharge follows the process and not the
 trim. The
-power bench's 452.7 nA splits, in its schematic run with the same block files, into
-328.1 nA for the mirror (I_REF and its copies, which feed the other blocks), 34.0 nA
-for the VCO, 22.5 nA for the sequencer, 9.8 nA for the CLK buffer, 8.2 nA for the
-switch drivers and 4.0 nA for the OTA's output branch, 406.6 nA in all; the other
-46 nA come with the extracted wiring and have not been traced to nets.
+power bench's 452.7 nA splits into 328.1 nA for the mirror (I_REF and its copies, which
+feed the other blocks), 34.0 nA for the VCO, 8.2 nA for the switch drivers and 4.0 nA
+for the OTA's output branch in its schematic run with the same block files, and 22.5 nA
+for the sequencer and 9.8 nA for the CLK buffer, outside the core, in the extracted
+run: 406.6 nA in all. The other
+46 nA are the extracted wiring on the switched nets, about 29 nA on the VCO's 30 fF and
+20 nA on the csw drivers' 83 fF, from scratch runs of the power deck with that wiring
+deleted (doc/notes/power-extracted-wiring.md).
 
 | Check | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
@@ -308,9 +311,9 @@ The project needs the `signoff` command, ngspice, Yosys, Magic, the sky130A PDK 
 $PDK_ROOT, and Python 3.11 with pip. The Python packages it imports (numpy, pytest and
 gdstk) are listed in requirements.txt, and every make target that builds installs them
 first through `make deps`, so a new machine needs no step of its own. The layout plot
-needs the klayout module of $PYTHON_EXE. From a clean clone of commit a457393, in a new
+needs the klayout module of $PYTHON_EXE. From a clean clone of commit e067678, in a new
 `python3 -m venv` with an empty HOME, `make lock` installed them, drew the core and
-locked at 100.007 kHz and 0.815 µW at tt in 23 minutes; `make check` is what CI runs,
+locked at 100.007 kHz and 0.815 µW at tt in 22 minutes, beside other runs; `make check` is what CI runs,
 and its `.ci/run` on a clean clone with gdstk removed first passed (Results).
 Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on the open list in `signoff/pending`.

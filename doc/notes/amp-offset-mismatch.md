@@ -17,7 +17,7 @@ The input pair (pfet_01v8_lvt, 2 µm by 8 µm), the fold sinks (three nfet units
 | 2 | 4 / 16 | two 0.5 / 20 in series | 1 / 16, two in series | 2.27 | 2.50 (own script) |
 | 3, taken | 5 / 20 | three 1 / 20 in series | 1 / 16, two in series | 1.78 | 1.92 |
 
-Sizes are w / l in µm. The 30-seed figure of the taken sizes is `signoff sim mismatch/blocks.toml amp` at tt, the same seeds as `make mismatch`, and `make mismatch` on commit b25582a gave the same 1.92 mV. The other two tries ran a short mismatch script of our own over 30 draws, which read 0.1 to 0.2 mV above the linear estimate.
+Sizes are w / l in µm. The 30-seed figure of the taken sizes is `signoff sim mismatch/blocks.toml amp` at tt, the same seeds as `make mismatch`, and `make mismatch` on commit e067678 gave the same 1.92 mV. The other two tries ran a short mismatch script of our own over 30 draws, which read 0.1 to 0.2 mV above the linear estimate.
 
 ## Fix
 
