@@ -2,7 +2,7 @@
 
 .PHONY: reset ripple-centred
 
-# RST_N low for 5 ms after a lock, then the time back within 1 % (about an hour extracted)
+# RST_N low for 5 ms after a lock, then the time back within 1 % (45 to 60 minutes extracted)
 reset: all
 	signoff sim signoff/eldtick.toml reset --corner ff_hot --out build/signoff/reset
 

@@ -34,6 +34,17 @@ near the lock voltage: at code 38 on the extraction, 14 mV above it at tt, 38 mV
 at ss_cold and 4 mV above at ff_hot (`stall` and `startup` in the `.ci/run` of commit
 e067678).
 
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V, shared with the digital baseband |
+| VSS | ground | |
+| IREF | input | 100 nA drawn out of the pin by the SoC's reference sink; the pin stays at or above 0.15 V at ss_cold (0.45 V in the mirror bench) |
+| TRIM[5:0] | input, static | R_REF trim code, R_REF = R_M·(1.25 − 0.00794·code); a higher code gives a higher frequency; default 38 |
+| RST_N | input | active-low reset from the SoC's power-on reset; low while VDD ramps and for at least 0.3 ms after VDD is in range |
+| CLK | output | 100 kHz, 50 % duty, low in reset; drives one sky130_fd_sc_hd clock-buffer input and 50 fF |
+
 ## Results
 
 Every row is judged on the extracted core: the layout key of signoff/eldtick.toml hands
@@ -193,16 +204,16 @@ frequency of the 20 cycles after the square starts against the 20 cycles on the 
 | centred ripple: frequency shift (%) | ss_cold | +0.0016 | +0.0021 | none | `make ripple-centred` |
 | centred ripple: frequency shift (%) | ff_hot | −0.0015 | +0.026 | none | `make ripple-centred` |
 
-The extracted figures are from both targets on commit b25582a; the schematic ones from
+The extracted figures are from both targets on commit e067678; the schematic ones from
 the block files of commit f11463c, in which the wire loads left the schematic. In the
 extracted reset run the loop locked at 127.21 kHz before the reset and at 127.21 kHz at
 the end. CLK stayed low while RST_N was low, and VCTL was held near the precharge: 0.774 V
 locked, 0.759 V at its lowest while RST_N was low and 0.778 V at release, so VCTL does
 not run to a rail. The first CLK cycle after release was 2.5 % fast. The run simulated
-6.4 ms and cost 3570 CPU-seconds (559 per simulated ms, beside a `.ci/run`). The centred
-ripple runs cost 600, 531 and 670 CPU-seconds at tt, ss_cold and ff_hot and locked at
-100.01, 80.23 and 127.30 kHz. The tt shift grew from −0.0007 to −0.060 % on the
-extraction; its cause has not been traced.
+6.4 ms and cost 2130 CPU-seconds (333 per simulated ms, beside the other recorded runs).
+The centred ripple runs cost 558, 516 and 625 CPU-seconds at tt, ss_cold and ff_hot and
+locked at 100.01, 80.23 and 127.30 kHz. The tt shift grew from −0.0007 to −0.060 % on
+the extraction; its cause has not been traced.
 
 ## Layout
 
@@ -262,17 +273,6 @@ brought the extracted top at ss_cold from 522 to 708 kHz. At sf the top is still
 the 1.5 times we ask (`vco_top.headroom` in signoff/pending, doc/notes/layout-ring-load.md).
 The layout notes in doc/notes/ (layout-*.md) give each DRC, LVS and extraction failure
 met on the way.
-
-## Pins
-
-| Pin | Direction | Description |
-|---|---|---|
-| VDD | supply | 1.62 to 1.98 V, shared with the digital baseband |
-| VSS | ground | |
-| IREF | input | 100 nA drawn out of the pin by the SoC's reference sink; the pin stays at or above 0.15 V at ss_cold (0.45 V in the mirror bench) |
-| TRIM[5:0] | input, static | R_REF trim code, R_REF = R_M·(1.25 − 0.00794·code); a higher code gives a higher frequency; default 38 |
-| RST_N | input | active-low reset from the SoC's power-on reset; low while VDD ramps and for at least 0.3 ms after VDD is in range |
-| CLK | output | 100 kHz, 50 % duty, low in reset; drives one sky130_fd_sc_hd clock-buffer input and 50 fF |
 
 ## Blocks
 
@@ -337,7 +337,7 @@ uses them.
 tt (mismatch/blocks.toml). Neither is part of CI, and both record their figures in
 doc/crossings.md and doc/budget.rst.
 
-`make reset` and `make ripple-centred` run the recorded checks, about 60 and 12 minutes on
+`make reset` and `make ripple-centred` run the recorded checks, about 45 and 12 minutes on
 one and three cores on the extraction. Neither is part of CI.
 
 `make gmid` writes the gm/ID tables used for sizing to build/gmid/.
