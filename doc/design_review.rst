@@ -312,7 +312,9 @@ Drawn core, second review
        the SW and IC wiring. The rows are now judged on the extraction. The top is
        1.77 times the need at ss_cold but 1.28 at sf, which stays open with its tries
      - ``vco_top`` on the extraction at three corners (``make blocks``) and at sf and
-       fs (``make crossings``), its headroom check in ``signoff/pending``;
+       fs (``signoff sim crossings/eldtick.toml``: 510 and 3756 kHz), its headroom
+       check in ``signoff/pending``; the trim search at sf and fs on the extraction
+       (code 38, +0.056 and −0.052 %, commit 19e621e);
        doc/notes/layout-ring-load.md, doc/notes/amp-replica-extracted.md,
        doc/notes/csw-extracted-wiring.md
    * - 36
@@ -361,7 +363,8 @@ Drawn core, second review
      - the slow-NMOS process passes unseen
      - sf and fs added to crossings/eldtick.toml, with the core's layout key, so its
        benches on the core run on the extraction
-     - ``vco_top`` and ``trim`` in ``make crossings``
+     - ``vco_top`` and ``trim`` through ``signoff sim crossings/eldtick.toml`` at
+       every crossing on the extraction (doc/crossings.md, On the extraction)
    * - 42
      - ``mono_faults`` was only printed, so a faster ring could bring back the dead
        band and CI stay green.

@@ -170,17 +170,26 @@ caught in 307 s, on one core.
 specification's ranges that the three corners miss (configuration crossings/eldtick.toml,
 outside signoff/). The block figures are in doc/crossings.md.
 
-| Crossing | Trim code | Frequency (kHz) | Error (%) |
+| Crossing | Schematic: code, kHz, error (%) | Extracted: code, kHz, error (%) | VCO top, extracted (kHz, times 400 kHz) |
 |---|---|---|---|
-| ff devices, 85 °C, 1.62 V, res and cap low | 3 | 99.682 | 0.32 |
-| ff devices, res and cap high, 27 °C, 1.8 V | 63 | 96.138 | −3.86 |
-| ss devices, res and cap low, 27 °C, 1.8 V | 0 | 103.30 | +3.30 |
+| ff devices, 85 °C, 1.62 V, res and cap low | 3, 99.682, 0.32 | 4, 100.08, 0.080 | |
+| ff devices, res and cap high, 27 °C, 1.8 V | 63, 96.138, −3.86 | 63, 96.501, −3.50 | |
+| ss devices, res and cap low, 27 °C, 1.8 V | 0, 103.30, +3.30 | 0, 102.92, +2.92 | |
+| sf, 27 °C, 1.8 V | | 38, 100.06, +0.056 | 510, 1.28 |
+| fs, 27 °C, 1.8 V | | 38, 99.948, −0.052 | 3756, 9.39 |
 
 The two passives-against-transistors cases fall outside the ladder, as the Trim section
 of the architecture expects (−3.3 % and +3.5 %), and they are listed in signoff/pending.
-They come from `signoff sim crossings/eldtick.toml trim --corner
-ff_hot_1v62,ff_passives_high,ss_passives_low` on commit 60ccceb, on the schematic; the
-trim searches at the crossings have not been run again on the extraction.
+The schematic column is `signoff sim crossings/eldtick.toml trim --corner
+ff_hot_1v62,ff_passives_high,ss_passives_low` on commit 60ccceb. The extracted column is
+`signoff sim crossings/eldtick.toml trim --corner` at each crossing on the drawn core,
+on commit 19e621e, whose trim bench there settles for 0.9 ms; the VCO top is
+`vco_top` in the same configuration on commit e067678. The precharge follows the
+process corner but not the skew or the passives, so at the crossings a release starts
+further from lock: at sf 23 % slow, and with the rows' 0.5 ms settle the sf run was
+still 0.0154 % per five cycles from settled (0.01 % asked) at its end. Every extracted
+search passed the lock test, and F followed 1/R_REF across the codes tried
+(`code_response` 0.990 to 0.993).
 
 ### Recorded checks
 
@@ -258,7 +267,7 @@ short met1 stubs, and only pb, FLOOR, VL, VSS, VDD and CKV leave it for the chan
 | on CKV (fF) | 8.71 | `signoff extract` |
 | VCO top at VCTL = VDD − 0.3 V, tt, ss_cold, ff_hot (kHz) | 2339, 703, 4331 | `vco_top` on the extraction, `make blocks` in the `.ci/run` of commit e067678 |
 | the same against the 400 kHz of a 100 kHz lock | 5.85, 1.76, 10.8 | `vco_top` |
-| VCO top at sf (kHz) | 512 (1.28 times) | `vco_top` in crossings/eldtick.toml, before the OTA resize |
+| VCO top at sf, fs (kHz) | 510 (1.28 times), 3756 (9.39 times) | `vco_top` through `signoff sim` on crossings/eldtick.toml, commit e067678 |
 
 DRC (the kit's KLayout deck and Magic's rules), LVS and PEX pass in `signoff run
 signoff/core.toml`, which also plants a layout fault (tests/faults/layout_last_join.patch,

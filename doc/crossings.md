@@ -62,3 +62,28 @@ Every mirror tap, amp branch and VCO branch carries current near its value at th
 **CLK cycle count at ss_passives_low.** The vco bench printed edges_per_clkq = 4.8 (24 CKV edges, 5 CLK cycles). The window from the first to the last CLK rise is 59.98 µs, which is 6 cycles at the measured 400.1 kHz, and the deck's last transient, rerun alone at the same VCTL with its waveforms written out (ngspice on a copy in build/h3/scratch/vco), counted 4 CKV rises in each of 6 cycles. The bench compares sample times with the interpolated time of the last CLK rise, so that rise falls outside the window whenever its first sample above 0.9 V comes after the crossing. The counter is correct. The bench's counting window now starts and ends half a CKV period before the first and last CLK rise, so each CLK rise and the CKV rise that clocks it fall on the same side of its ends; it has not been rerun at this crossing.
 
 **Mirror taps at 1.62 V and 85 °C.** The TAIL tap changed by 19.3 % and the RAIL tap by 6.0 % over the bench's sweeps, because the tail and rail trunk's split node sits at 1.387 V and the leaves lose saturation above about 1.1 V. Run C shows both taps within 0.5 % from 0.4 to 1.1 V. The amp's tail node sits at 0.56 V there and the VCO's rail at 0.85 V, so the block works. The TAIL sweep now runs from 0.5 to 1.0 V, which covers the tail node from ff_hot (0.56 V) to ss_cold (0.95 V); it has not been rerun at this crossing.
+
+## On the extraction
+
+crossings/eldtick.toml has the core's layout key, so its benches on `core` run on the
+drawn core, and it has the skewed processes sf and fs at 27 °C and 1.8 V. The trim search
+there settles for 0.9 ms from release instead of the rows' 0.5 ms, because the precharge
+follows the process corner but not the skew or the passives: at sf the first cycle after
+release at code 38 is 23 % slow, and with 0.5 ms that run ended 0.0154 % per five cycles
+from settled against the 0.01 % of the lock test (trim through `signoff sim` at sf on
+commit e067678, no figure).
+
+| Crossing | Code | F (kHz) | Error (%) | Pull-in at code 38 (%) | VCO top (kHz, times 400 kHz) |
+|---|---|---|---|---|---|
+| ff_hot_1v62 | 4 | 100.08 | 0.080 | +10.3 | |
+| ff_passives_high | 63 | 96.501 | −3.50 | +88.6 | |
+| ss_passives_low | 0 | 102.92 | +2.92 | −45.1 | |
+| sf | 38 | 100.06 | +0.056 | −22.7 | 510, 1.28 |
+| fs | 38 | 99.948 | −0.052 | −7.5 | 3756, 9.39 |
+
+The trim figures are `signoff sim crossings/eldtick.toml trim --corner` at each crossing
+on commit 19e621e, the VCO tops `vco_top` in the same configuration on commit e067678.
+Every run passed the lock test and F followed 1/R_REF across the codes tried
+(`code_response` 0.990 to 0.993). The passives crossings still fall outside the ladder,
+now by −3.50 and +2.92 % against −3.86 and +3.30 % on the schematic. The block benches
+of runs A and B have not been run again.

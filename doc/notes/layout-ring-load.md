@@ -75,4 +75,6 @@ and the loop rows run on it with the replica set again
 2334, 708 and 4360 kHz at tt, ss_cold and ff_hot (`vco_top` through `signoff sim` on
 signoff/core.toml), 5.84, 1.77 and 10.9 times the 400 kHz a lock needs. At sf it is
 still 512 kHz, 1.28 times, under the 1.5 we ask at the process crossings
-(`vco_top.headroom` and `crossing_sf_trim` in signoff/pending).
+(`vco_top.headroom` in signoff/pending). The trim search at sf on the extraction
+still locks, at code 38 with VCTL at 0.93 V and 100.06 kHz (doc/crossings.md, On the
+extraction).
