@@ -384,5 +384,5 @@ Drawn core, second review
      - ``minutes = 60`` on every loop bench of signoff/eldtick.toml, six of them at a
        time in ``make check``, and shorter windows from the measured settling
        (doc/notes/ci-loop-bench-time.md)
-     - ``.ci/run`` of commit e067678 on a clean clone (67.8 minutes, within the
-       75 aimed at)
+     - ``.ci/run`` of commits e067678 and 083b57e on a clean clone (67.8 and
+       74.1 minutes, within the 75 aimed at)

@@ -162,7 +162,9 @@ of the machine (`cpu_s_per_ms`); about 110 timepoints fall at each CKV edge
 with an empty HOME and gdstk uninstalled beforehand and nothing else running, took
 67.8 minutes on 8 cores (475 CPU-minutes): the rows of `signoff run` took 62 minutes,
 `make blocks` ended half a minute before them, and the planted OTA swap was then
-caught in 307 s, on one core.
+caught in 307 s, on one core. The same run on commit 083b57e, with the same figures,
+took 74.1 minutes (508 CPU-minutes, rows 68 minutes, fault 354 s), so the margin to the
+75 minutes we aim at is small and moves with the machine.
 
 ### Crossings
 

@@ -54,3 +54,8 @@ first and nothing else on the machine, passed in 67.8 minutes (475 CPU-minutes):
 rows of `signoff run` took 3738 s and cost 21,200 CPU-s by their own `cpu_s`,
 `make blocks` ended half a minute before them, and the faults check then ran alone for
 307 s. The load average, read now and then during the run, was 9 to 19 until the faults check.
+
+The `.ci/run` of commit 083b57e on a clean clone, set up the same way, gave the same
+figures in 74.1 minutes (508 CPU-minutes): rows 4076 s, faults check 354 s. The same
+benches cost about 7 % more CPU than in the run of e067678, so the 75 minutes hold
+with a small margin only.
