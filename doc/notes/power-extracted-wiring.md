@@ -22,6 +22,10 @@ over the last five CLK cycles as the bench reads it:
 | csw driver nets | 82.7 | 433.0 | 401.8 | 21.4 | 100.801 |
 | both, and PH_CHG, PH_SHR, PH_DIS | 126.2 | 400.9 | 372.4 | 18.6 | 100.788 |
 
+Each run passed the lock test as the benches apply it (`Trace.lock_test` of
+eldtick/benches.py on its data, with R_REF at code 38 from the tt rref bench): drift
+0.0001 to 0.0009 % and V_REF 0.04 to 0.07 % from I_REF·R(code).
+
 So the 46 nA are the wiring on the switched nets: about 29 nA on the VCO's 30 fF
 (nodes at 400 kHz, about 1 nA per fF with the crowbar current of the slower edges),
 about 20 nA on the csw drivers' 83 fF (100 kHz) and about 4 nA in the sequencer for the
