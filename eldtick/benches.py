@@ -49,8 +49,15 @@ V_CENTRE = 1.8             # mid-level of the centred square at every corner
 TOP_SETTLE = 30e-6         # the forced VCTL and the ring's rail settle
 TOP_WINDOW = 30e-6         # CKV counted, 18 edges at 600 kHz
 TOP_RATIO = 1.5            # VCO top against the CKV of a 100 kHz lock
-LOCK_STOP = T_RELEASE + T_SETTLE + (2 * WINDOW + 2) / 60e3
-RAMP_STOP = T_RAMP + T_POR + T_RELEASE + T_SETTLE_RAMP + (2 * WINDOW + 2) / 60e3
+
+
+def lock_stop(settle):
+    """End of a run from reset: release, settle, then the lock test's cycles."""
+    return T_RELEASE + settle + (2 * WINDOW + 2) / 60e3
+
+
+LOCK_STOP = lock_stop(T_SETTLE)
+RAMP_STOP = T_RAMP + T_POR + lock_stop(T_SETTLE_RAMP)
 VECTORS = ["v(clk)", "v(xdut.xcore.vctl)", "v(xdut.xcore.vh)", "v(xdut.xcore.vref)", "i(vip)",
            "v(xdut.ckv)", "i(vpin)"]
 
@@ -724,7 +731,7 @@ def main(argv):
     """BENCH [--settle-us N]: N in place of T_SETTLE, for runs released far from lock."""
     global LOCK_STOP
     if len(argv) == 3 and argv[1] == "--settle-us":
-        LOCK_STOP = T_RELEASE + float(argv[2]) * 1e-6 + (2 * WINDOW + 2) / 60e3
+        LOCK_STOP = lock_stop(float(argv[2]) * 1e-6)
         argv = argv[:1]
     if len(argv) != 1 or argv[0] not in BENCHES:
         sys.exit(f"usage: python3 -m eldtick.benches {{{','.join(BENCHES)}}} [--settle-us N]")
