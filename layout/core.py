@@ -2,6 +2,7 @@
 """Eldtick core layout: make gds."""
 
 import json
+import math
 import os
 import subprocess
 import sys
@@ -213,7 +214,7 @@ def mim_terminals(cell):
     }
 
 
-# VCO ring group
+# groups drawn tight: li1 and met1 inside, no guard rings of their own
 
 RING_GROUP = "xvco.ring"
 RING_COLUMNS = [
@@ -230,8 +231,32 @@ RING_COLUMNS = [
 # so that the inverters sit close together and the ring nodes stay short.
 RING_STARVE = {"q": ["xq2", "xq3", "xq1"], "s": ["xs2", "xs3", "xs1"]}
 RING_BUFFER = "xvco.xbuf"
-RING_MEMBERS = [f"xvco.{name}" for pmos, nmos, align in RING_COLUMNS for name in pmos + nmos] + \
-    [f"xvco.{name}" for row in RING_STARVE.values() for name in row] + [RING_BUFFER]
+
+# csw drivers and switches: the driver nets run on li1, SW, VH and IC leave downward
+CSW_GROUP = "xcsw.group"
+CSW_COLUMNS = [
+    (["xix.xp"], ["xix.xn"], "left"),
+    (["xic1.xp"], ["xic1.xn"], "left"),
+    (["xnd.xpa", "xnd.xpb"], ["xnd.xna", "xnd.xnb"], "left"),
+    ([], ["xsd"], "left"),
+    (["xis.xp"], ["xis.xn"], "left"),
+    (["xic2.xp"], ["xic2.xn"], "left"),
+    ([], ["xsc"], "left"),
+    (["xns.xpa", "xns.xpb", "xns.xpc"], ["xns.xna", "xns.xnb", "xns.xnc"], "left"),
+    ([], ["xss"], "left"),
+    (["xisb.xp"], ["xisb.xn"], "left"),
+    ([], ["xsda", "xsdb"], "left"),
+    (["xnx.xpa", "xnx.xpb"], ["xnx.xna", "xnx.xnb"], "left"),
+    ([], ["xsx"], "left"),
+]
+
+# Mirrored, the ring group puts its shifter and CKV buffer next to the trunks.
+GROUPS = {
+    RING_GROUP: {"cell": "vco_ring", "prefix": "xvco", "columns": RING_COLUMNS, "starve": RING_STARVE,
+                 "buffer": RING_BUFFER, "mirror": True},
+    CSW_GROUP: {"cell": "csw_group", "prefix": "xcsw", "columns": CSW_COLUMNS, "starve": {},
+                "buffer": None, "mirror": False},
+}
 
 # rows top to bottom, and the track zones between them
 RING_ROWS = ["q", "p", "n", "s"]
@@ -256,7 +281,16 @@ CONFLICT = 0.4
 
 
 def group_members(name):
-    return RING_MEMBERS if name == RING_GROUP else [name]
+    if name not in GROUPS:
+        return [name]
+    spec = GROUPS[name]
+    names = [name for pmos, nmos, align in spec["columns"] for name in pmos + nmos]
+    names += [name for row in spec["starve"].values() for name in row]
+    members = [f"{spec['prefix']}.{name}" for name in names]
+    return members + ([spec["buffer"]] if spec["buffer"] else [])
+
+
+GROUP_MEMBERS = {member for name in GROUPS for member in group_members(name)}
 
 
 def bare_boxes(cell):
@@ -284,33 +318,38 @@ def moved(shape, x, y, flip):
     return (x + x0, y + y0, x + x1, y + y1)
 
 
-class RingGroup:
-    """Ring, buffers, level shifter and CKV buffer drawn in their own frame.
+class Group:
+    """Devices drawn in their own frame, as the ring group: ring, buffers, level shifter and CKV buffer.
 
     From the top: starving PMOS with their gates up, the other PMOS with their
     gates down, the NMOS mirrored with their gates up and the starving NMOS with
     their gates down. Local nets run on li1 tracks in the zones between rows.
     """
 
-    def __init__(self, layout):
+    def __init__(self, layout, name):
         self.layout = layout
-        self.cell = gdstk.Cell("vco_ring")
+        self.spec = GROUPS[name]
+        self.members = group_members(name)
+        self.cell = gdstk.Cell(self.spec["cell"])
         self.pins = []
         self.labels = {}
         self.outside = self.outside_nets()
         self.place_columns()
-        self.place_starve()
+        if self.spec["starve"]:
+            self.place_starve()
         for row in RING_ROWS:
             self.orient(self.rows[row])
         self.zone = self.zone_pins()
         self.assign_tracks()
         self.stack()
         self.draw()
+        if self.spec["mirror"]:
+            self.mirror()
 
     def outside_nets(self):
         nets = set(PORTS)
         for name, (model, device_nets, params) in self.layout.devices.items():
-            if name not in RING_MEMBERS:
+            if name not in self.members:
                 nets.update(device_nets)
         return nets
 
@@ -327,10 +366,11 @@ class RingGroup:
         self.regions = []
         x = WELL_EDGE
         well = None
-        for pmos, nmos, align in RING_COLUMNS:
-            pmos = [self.device(f"xvco.{name}") for name in pmos]
-            nmos = [self.device(f"xvco.{name}") for name in nmos]
-            body = pmos[0]["body"]
+        prefix = self.spec["prefix"]
+        for pmos, nmos, align in self.spec["columns"]:
+            pmos = [self.device(f"{prefix}.{name}") for name in pmos]
+            nmos = [self.device(f"{prefix}.{name}") for name in nmos]
+            body = pmos[0]["body"] if pmos else well
             if body != well:
                 if well is not None:
                     self.regions[-1][2] = x - DEVICE_GAP + TAP_CLEAR + TAP_WIDTH
@@ -358,7 +398,8 @@ class RingGroup:
 
     def place_starve(self):
         """Starving rows end where the inverters they feed end, and the group widens to the left if needed."""
-        starve = {row: [self.device(f"xvco.{name}") for name in names] for row, names in RING_STARVE.items()}
+        starve = {row: [self.device(f"{self.spec['prefix']}.{name}") for name in names]
+                  for row, names in self.spec["starve"].items()}
         nets = {device[role] for devices in starve.values() for device in devices for role in ("drain", "source")}
         fed = [device for row in ("p", "n") for device in self.rows[row]
                if {device["drain"], device["source"]} & (nets - self.outside)]
@@ -408,17 +449,27 @@ class RingGroup:
                 other = lower if row == upper else upper
                 if any(net in (d["drain"], d["gate"], d["source"]) for d in self.rows[other]):
                     return index
-        raise SystemExit(f"ring group: {net} in row {row} has no partner row")
+        raise SystemExit(f"{self.spec['cell']}: {net} in row {row} has no partner row")
 
     def zone_pins(self):
         """(net, x, row, device, role, zone) of every local terminal that reaches a track."""
         pins = []
+        uses = defaultdict(int)
+        gate_rows = defaultdict(set)
+        for row, devices in self.rows.items():
+            for device in devices:
+                gate_rows[device["gate"]].add(row)
+                for role in ("drain", "gate", "source"):
+                    uses[device[role]] += 1
+        # An outside net on gates of both middle rows joins them on li1 and leaves once, upward.
+        self.joined = {net for net, rows in gate_rows.items()
+                       if net in self.outside and net not in ("VDD", "VSS") and {"p", "n"} <= rows}
         for row in RING_ROWS:
             devices = self.rows[row]
             for index, device in enumerate(devices):
                 device["bar"] = set()
                 gate = device["boxes"]["gate"][1]
-                if device["gate"] not in self.outside:
+                if device["gate"] not in self.outside or device["gate"] in self.joined:
                     pins.append((device["gate"], device["x"] + (gate[0] + gate[2]) / 2, row, device, "gate",
                                  self.zone_of(row, device["gate"])))
                 for role in ("left", "right"):
@@ -429,7 +480,9 @@ class RingGroup:
                         continue
                     if neighbour and neighbour["right" if role == "left" else "left"] == net:
                         device["bar"].add(role)
-                        continue
+                        # a shared diffusion with other terminals too takes one stub, on the left device
+                        if role == "left" or uses[net] <= 2:
+                            continue
                     pins.append((net, self.stub_x(device, role)[2], row, device, role, self.zone_of(row, net)))
         return pins
 
@@ -451,7 +504,7 @@ class RingGroup:
         zone_of_net = {}
         for net, x, row, device, role, zone in self.zone:
             if zone_of_net.setdefault(net, zone) != zone:
-                raise SystemExit(f"ring group: {net} in two zones")
+                raise SystemExit(f"{self.spec['cell']}: {net} in two zones")
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
         above = defaultdict(set)
@@ -467,7 +520,7 @@ class RingGroup:
             while left:
                 ready = sorted((net for net in left if above[net] <= set(self.track_of)), key=lambda net: spans[net])
                 if not ready:
-                    raise SystemExit(f"ring group: crossing stubs on {sorted(left)}")
+                    raise SystemExit(f"{self.spec['cell']}: crossing stubs on {sorted(left)}")
                 end = None
                 for net in ready:
                     if end is None or spans[net][0] - end >= LI_SPAN:
@@ -541,6 +594,7 @@ class RingGroup:
             self.pins.append(("VSS", x, self.bottom + TAP_WIDTH / 2, "down", LI, "tap"))
 
         straps = []
+        exits = set()
         for row in RING_ROWS:
             devices = self.rows[row]
             for index, device in enumerate(devices):
@@ -555,7 +609,13 @@ class RingGroup:
                             rect(cell, LI, local[0], self.bottom + TAP_WIDTH / 2, local[2], local[3])
                             straps.append((local[0], local[2], self.bottom, local[3]))
                     elif device[role] in self.outside:
-                        raise SystemExit(f"{device['name']}: {device[role]} leaves the ring group")
+                        # a diffusion on an outside net leaves on met2 from its pad's outer end
+                        pad = self.box(device, role, MET1)
+                        x = (pad[0] + pad[2]) / 2
+                        if ROW_UP[row]:
+                            self.pins.append((device[role], x, pad[3] - VIA1_PAD / 2, "up", MET1, role))
+                        else:
+                            self.pins.append((device[role], x, pad[1] + VIA1_PAD / 2, "down", MET1, role))
                 if "right" in device["bar"]:
                     mine, theirs = self.box(device, "right", LI), self.box(devices[index + 1], "left", LI)
                     low, high = max(mine[1], theirs[1]), min(mine[3], theirs[3])
@@ -563,8 +623,12 @@ class RingGroup:
                         raise SystemExit(f"{device['name']}: no room for a bar")
                     rect(cell, LI, mine[0], low, theirs[2], high)
 
-                # outside gates go straight to the channels
-                if device["gate"] in self.outside:
+                # outside gates go straight to the channels, a joined net from its first PMOS
+                net = device["gate"]
+                if net in self.joined and (row != "p" or net in exits):
+                    continue
+                exits.add(net)
+                if net in self.outside:
                     gate = self.box(device, "gate", MET1)
                     if ROW_UP[row]:
                         self.pins.append((device["gate"], (gate[0] + gate[2]) / 2, gate[3] - VIA1_PAD / 2,
@@ -604,11 +668,27 @@ class RingGroup:
             rect(cell, LI, low - 0.2, y - 0.085, high + 0.2, y + 0.085)
             for x0, x1, y0, y1 in straps:
                 if y0 < y < y1 and x1 > low - 0.2 - 0.17 and x0 < high + 0.2 + 0.17:
-                    raise SystemExit(f"ring group: a rail strap crosses the {net} track")
+                    raise SystemExit(f"{self.spec['cell']}: a rail strap crosses the {net} track")
 
-        self.draw_buffer()
+        if self.spec["buffer"]:
+            self.draw_buffer()
         (x0, y0), (x1, y1) = cell.bounding_box()
         self.outline = (x0, y0, x1, y1)
+
+    def mirror(self):
+        """The drawn group mirrored left to right within its outline."""
+        x0, y0, x1, y1 = self.outline
+        axis = x0 + x1
+        cell = gdstk.Cell(self.cell.name)
+        for polygon in self.cell.polygons:
+            cell.add(polygon.copy().mirror((axis / 2, 0), (axis / 2, 1)))
+        for reference in self.cell.references:
+            cell.add(gdstk.Reference(reference.cell, (axis - reference.origin[0], reference.origin[1]),
+                                     rotation=math.pi - reference.rotation,
+                                     x_reflection=not reference.x_reflection))
+        self.cell = cell
+        self.pins = [(net, axis - x, y, direction, layer, role) for net, x, y, direction, layer, role in self.pins]
+        self.labels = {net: (axis - x, y, layer) for net, (x, y, layer) in self.labels.items()}
 
     def ring(self, x0, x1, y0, y1, implant, well):
         """Tap strips on three sides of a box with outer edges x0, x1 and y0, y1; open on the middle zone's side."""
@@ -637,11 +717,11 @@ class RingGroup:
     def draw_buffer(self):
         """buf_1 to the right, its input on the o2 track through met1."""
         cells = self.layout.cells
-        net = self.layout.devices[RING_BUFFER][1][0]
+        net = self.layout.devices[self.spec["buffer"]][1][0]
         y = self.track_y[net]
         last = max(pin[1] for pin in self.zone if pin[0] == net)
         if any(pin[1] > last for pin in self.zone if pin[0] != net):
-            raise SystemExit(f"ring group: {net} can't reach the CKV buffer")
+            raise SystemExit(f"{self.spec['cell']}: {net} can't reach the CKV buffer")
         bx = snap(self.right + WELL_EDGE + WELL_SPACE + 0.46 + 0.19)
         by = snap(y - 1.17)
         self.cell.add(gdstk.Reference(cells["sky130_fd_sc_hd__tapvpwrvgnd_1"], (bx - 0.46, by)))
@@ -649,7 +729,7 @@ class RingGroup:
         rect(self.cell, MET1, last, y - STUB_WIDTH / 2, bx + 0.275, y + STUB_WIDTH / 2)
         box(self.cell, MET1, bx + 0.275, y, VIA1_PAD_X, VIA1_PAD)
         box(self.cell, MCON, bx + 0.275, y, 0.17, 0.17)
-        model, nets, params = self.layout.devices[RING_BUFFER]
+        model, nets, params = self.layout.devices[self.spec["buffer"]]
         self.pins.append((nets[1], bx + 0.69, by, "down", MET1, "vgnd"))
         self.pins.append((nets[4], bx + 0.69, by + 2.72, "up", MET1, "vpwr"))
         self.pins.append((nets[5], bx + 1.14, by + 1.87, "up", LI, "x"))
@@ -667,7 +747,7 @@ def plan(devices):
 
     # vco: ring, buffers, level shifter and CKV buffer in one group, bias above
     rows.append([RING_GROUP])
-    rows.append([name for name in block("xvco") if name not in RING_MEMBERS and kind(devices[name][0]) != "mim"])
+    rows.append([name for name in block("xvco") if name not in GROUP_MEMBERS and kind(devices[name][0]) != "mim"])
 
     # C_OUT, C_L and the bypass caps
     rows.append([f"xamp.xco_{unit}" for unit in range(1, 10)]
@@ -691,11 +771,9 @@ def plan(devices):
     rows.append([name for name in rref if name not in chain][::-1])
     rows.append(["dummy_res_high"] * 2 + chain + ["dummy_res_high"] * 2)
 
-    # csw: drivers, then switches beside C_SW and C_H, under the mirror's IC leg
-    csw = block("xcsw")
-    switches = ["xcsw.xsc", "xcsw.xsd", "xcsw.xsda", "xcsw.xss", "xcsw.xsdb", "xcsw.xsx"]
-    rows.append([name for name in csw if name not in switches and kind(devices[name][0]) == "mos"])
-    rows.append(switches + ["xcsw.xcsw", "xcsw.xch"])
+    # csw: drivers and switches in one group, then C_SW and C_H, under the mirror's IC leg
+    rows.append([CSW_GROUP])
+    rows.append(["xcsw.xcsw", "xcsw.xch"])
 
     # mirror: steering and cascodes next to csw, bias resistor, taps, then the main legs
     mirror = block("xmirror")
@@ -755,7 +833,7 @@ class Layout:
                     if kind(model) == "cell":
                         continue
                     bias = "nwell" if kind(model) == "res" and nets[2] == "VDD" else ""
-                    keys[member] = device_key(model, params, "bare" if name == RING_GROUP else bias)
+                    keys[member] = device_key(model, params, "bare" if name in GROUPS else bias)
         files = generate(sorted(set(keys.values())))
         for name, key in keys.items():
             self.cells[name] = device_cell(self.library, files[key])
@@ -764,20 +842,20 @@ class Layout:
             if cell.name in ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"):
                 self.library.add(cell)
                 self.cells[cell.name] = cell
-        if any(RING_GROUP in row for row in self.rows):
-            self.group = RingGroup(self)
+        self.groups = {name: Group(self, name) for row in self.rows for name in row if name in GROUPS}
+        self.group_origin = {}
 
     def device(self, name):
         if name.startswith("dummy"):
             return DUMMIES[name]
-        if name == RING_GROUP:
+        if name in GROUPS:
             return ("group", [], {})
         return self.devices[name]
 
     def footprint(self, name):
         model, nets, params = self.device(name)
-        if name == RING_GROUP:
-            return self.group.outline
+        if name in GROUPS:
+            return self.groups[name].outline
         if kind(model) == "cell":
             return (-0.46 - 0.19, -0.19, 1.38 + 0.19, 2.91)
         return outline(self.cells[name])
@@ -786,8 +864,8 @@ class Layout:
         """(net, x, y, direction, layer, role) in the device cell's frame."""
         model, nets, params = self.device(name)
         cell = self.cells.get(name)
-        if name == RING_GROUP:
-            return list(self.group.pins)
+        if name in GROUPS:
+            return list(self.groups[name].pins)
         if kind(model) == "mos":
             found = mos_terminals(cell)
             roles = ["d", "g", "s", "b"]
@@ -928,8 +1006,8 @@ class Layout:
             base = self.row_y[index]
             for name, origin_x, origin_y, flip, size in shapes:
                 model = self.device(name)[0]
-                if name == RING_GROUP:
-                    self.copy_group(origin_x, base + origin_y)
+                if name in GROUPS:
+                    self.copy_group(name, origin_x, base + origin_y)
                 elif kind(model) == "cell":
                     tap = self.cells["sky130_fd_sc_hd__tapvpwrvgnd_1"]
                     self.top.add(gdstk.Reference(tap, (origin_x - 0.46, base + origin_y)))
@@ -937,16 +1015,17 @@ class Layout:
                 else:
                     self.top.add(gdstk.Reference(self.cells[name], (origin_x, base + origin_y), x_reflection=flip))
 
-    def copy_group(self, x, y):
-        for polygon in self.group.cell.polygons:
+    def copy_group(self, name, x, y):
+        group = self.groups[name]
+        for polygon in group.cell.polygons:
             self.top.add(polygon.copy().translate(x, y))
-        for reference in self.group.cell.references:
+        for reference in group.cell.references:
             self.top.add(gdstk.Reference(reference.cell, (reference.origin[0] + x, reference.origin[1] + y),
-                                         x_reflection=reference.x_reflection))
-        self.group_origin = (x, y)
+                                         rotation=reference.rotation, x_reflection=reference.x_reflection))
+        self.group_origin[name] = (x, y)
 
-        # no risers across the ring nodes
-        x0, y0, x1, y1 = self.group.outline
+        # no risers across a group's local nets
+        x0, y0, x1, y1 = group.outline
         self.met2.append((x + x0, y + y0, x + x1, y + y1, None))
 
     def pin_xy(self, pin, index):
@@ -1106,8 +1185,10 @@ class Layout:
                 continue
             track = next((track for track in self.tracks if track[0] == net), None)
             if track is None:
-                x, y, layer = self.group.labels[net]
-                self.label(net.replace(".", "_"), x + self.group_origin[0], y + self.group_origin[1], layer)
+                name = next(name for name, group in self.groups.items() if net in group.labels)
+                x, y, layer = self.groups[name].labels[net]
+                origin = self.group_origin[name]
+                self.label(net.replace(".", "_"), x + origin[0], y + origin[1], layer)
                 continue
             x = min(self.track_points[(net, round(track[1], 3))])
             self.label(net.replace(".", "_"), x, track[1], MET3)

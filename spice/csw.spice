@@ -1,8 +1,9 @@
 * Eldtick switched capacitor, hold capacitor and switch drivers
 .subckt csw VDD VSS IC VH SW PH_CHG PH_SHR PH_DIS
 * C_SW one plate, C_H for alpha near 0.75 with the amp input on VH
-* C_SW is 3.5 % under its 100 kHz value, to leave room for the drawn SW and IC wiring.
-xcsw SW VSS sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
+* C_SW is drawn about 3 % under the plate that alone gives 100 kHz: the drawn SW and IC
+* wiring (37 fF) charge with it.
+xcsw SW VSS sky130_fd_pr__cap_mim_m3_1 w=24.54 l=24.54
 xch VH VSS sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
 
 * charge and dump steering

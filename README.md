@@ -241,7 +241,7 @@ shorted dummies surrounds the array. R_REF's stripes run in chain order with two
 dummies at each end, alternately flipped so that neighbouring stripes are joined head
 to head by short met2 links.
 
-Outside the VCO group every device has its own guard ring of substrate or well taps.
+Outside the two groups below every device has its own guard ring of substrate or well taps.
 Gates leave each device downwards and sources, drains and bodies upwards, on met2 stubs
 to met3 tracks in a channel on each side of the row. A net on more than one track is
 joined by a met2 riser at the nearest free column. Ports and supplies run on met2
@@ -255,18 +255,25 @@ inside two n-tap rings (VL for the ring and buffers, VDD for the shifter), the N
 a mirrored row inside one VSS tap ring, and the starving devices in rows of their own
 above and below. Every net local to the group runs on li1 between the rows, reached by
 short met1 stubs, and only pb, FLOOR, VL, VSS, VDD and CKV leave it for the channels.
+The group is drawn mirrored, so that the shifter and the CKV buffer sit next to the
+trunks.
+
+The csw group is drawn the same way: the drivers' PMOS in one row, their NMOS and the
+six switches in the row below, the driver nets on li1 between the rows. SW, V_H and IC
+leave the switches downward on met2, and each PH line joins its gates on li1 and leaves
+once. C_SW and C_H sit in the row above.
 
 | Figure | Value | Run |
 |---|---|---|
-| size (µm) | 300.8 × 637.8 | `make gds` in the `.ci/run` of commit e067678 |
+| size (µm) | 300.8 × 624.5 | `make gds` |
 | core_lock_typical, tt (kHz) | 100.007 (95 to 105) | `signoff run signoff/core.toml` in the same `.ci/run` |
 | core.area_um2 | 191,839 | same |
 | core.wiring_fF | 5,461 | same |
 | devices placed | 300, of which 30 dummies | `make gds` |
-| wiring on SW, IC (fF) | 33.9, 9.1 | `signoff extract` |
-| on V_H, V_REF, VCTL (fF) | 74.7, 66.9, 145.4 | `signoff extract` |
+| wiring on SW, IC (fF) | 20.0, 17.0 | `signoff extract` |
+| on V_H, V_REF, VCTL (fF) | 59.1, 65.2, 145.2 | `signoff extract` |
 | on the ring nodes a1, a2, a3 (fF) | 3.83, 2.38, 2.04 (14.3, 11.1, 13.9 before the group) | `signoff extract` |
-| on CKV (fF) | 8.71 | `signoff extract` |
+| on CKV, the csw driver nets, PH_CHG, PH_SHR, PH_DIS (fF) | 2.91, 27.9 in all (113 before the group), 5.4, 4.6, 3.7 | `signoff extract` |
 | VCO top at VCTL = VDD − 0.3 V, tt, ss_cold, ff_hot (kHz) | 2339, 703, 4331 | `vco_top` on the extraction, `make blocks` in the `.ci/run` of commit e067678 |
 | the same against the 400 kHz of a 100 kHz lock | 5.85, 1.76, 10.8 | `vco_top` |
 | VCO top at sf, fs (kHz) | 510 (1.28 times), 3756 (9.39 times) | `vco_top` through `signoff sim` on crossings/eldtick.toml, commit e067678 |
@@ -274,8 +281,9 @@ short met1 stubs, and only pb, FLOOR, VL, VSS, VDD and CKV leave it for the chan
 DRC (the kit's KLayout deck and Magic's rules), LVS and PEX pass in `signoff run
 signoff/core.toml`, which also plants a layout fault (tests/faults/layout_last_join.patch,
 one stripe join of the bias resistor left out) and sees LVS refuse it. The wiring on SW
-and IC charges with C_SW and adds 3.5 % to it, so C_SW is drawn 3.7 % smaller than
-the plate alone would need (doc/notes/csw-extracted-wiring.md).
+and IC charges with C_SW and adds 3.0 % to it, so C_SW is drawn at 24.54 µm, 2.1 % less
+plate than the 24.8 µm that the plate alone would need; the tt lock at code 38 gives
+100.03 kHz (doc/notes/csw-extracted-wiring.md).
 
 a1 stays above the 3 fF aimed at, because it carries the a1 buffer's four gates and
 the ring's longest track; the devices alone put about 2.4 fF on it. The ring's

@@ -21,3 +21,13 @@ lands at code 61 at ss_cold (0.247 %), code 38 at tt (0.007 %) and code 4 at ff_
 
 The block benches on the schematic (csw, rref's spare range) see the plate without its
 wiring and read 3.7 % less C_SW than the loop does.
+
+## With the csw group
+
+Drawn as one group (doc/notes/power-extracted-wiring.md), the switches sit beside their
+drivers, and SW carries 20.0 fF and IC 17.0 fF (`signoff extract`). With the plate at
+24.34 µm the extracted lock at tt and code 38 rose to 101.9 kHz in the power bench,
+1.9 %, more than the 0.5 % that the wiring alone explains; the driver nets no longer
+run beside SW, and their coupling into it was part of the old figure (0.79 % in the
+deleted-wiring run of that note). C_SW is now 24.54 µm, and the lock bench at tt gives
+100.03 kHz at code 38 (`signoff sim` on a scratch copy of the tree before commit).
