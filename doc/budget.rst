@@ -130,8 +130,8 @@ is the smallest term.
 
 The trim adds up to ±0.53 % after trim, half the local step at the top codes
 (1.04 % at code 63 in ``rref``). The ladder is R_REF = R_M·(1.25 − 0.00794·c) with
-R_M = 4.137 MΩ. The wiring on SW and IC (43 fF on the extraction) charges with C_SW, so
-C_SW is drawn 3.7 % smaller and code 38 locks near 100 kHz at tt on the extraction
+R_M = 4.137 MΩ. The wiring on SW and IC (37 fF on the extraction) charges with C_SW, so
+C_SW is drawn 2.1 % smaller and code 38 locks near 100 kHz at tt on the extraction
 (doc/notes/csw-extracted-wiring.md). The ideal F = 1/(2·R_REF·C_SW) with the plate alone
 therefore points at lower codes than the loop needs: 30.7 (tt), 56.4 (ss_cold) and
 below 0 (ff_hot) in ``rref``, against 38, 61 and 4 found by the ``trim`` bench on the
