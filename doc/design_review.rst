@@ -61,7 +61,9 @@ Plan
        release.
      - glitches the SoC clock
      - CLK from q0, low in reset.
-     - Icarus sequencer bench (pending)
+     - ``seq`` (benches/seq_tb.sv in Icarus, RTL and gates): CLK low and every output
+       known in reset, no CLK pulse under two VCO periods, 16 releases across the VCO
+       period; logic_bench and logic_reset; the planted q0 fault fails logic_bench
    * - 8
      - In a mid-run reset the OTA keeps integrating while C_H droops, so VCTL rails
        and the relock is unbounded.

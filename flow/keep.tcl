@@ -1,0 +1,2 @@
+# Hand-placed CLK buffer
+set_dont_touch [get_cells clk_buffer]

@@ -86,7 +86,10 @@ the pin current times R(code).
 | | | ss_cold | 0.162 | 1.41 | met |
 | | | ff_hot | 0.313 | 1.78 | met |
 | untrimmed_sigma, phase_margin, model_agreement | | | | | model not built |
-| logic_bench, logic_reset, flow_slack, flow_violations | | | | | not built |
+| logic_bench (failures) | 0 | none | 0 | – | met |
+| logic_reset (unknown outputs) | 0 | none | 0 | – | met |
+| flow_slack (ns, slow and fast, 5 % derate) | ≥ 0 | its own | 0.2345 (hold, fast) | – | met |
+| flow_violations (routing, antenna) | 0 | its own | 0 | – | met |
 
 Moves of more than 0.2 % of F or 10 ppm/°C, and their causes:
 
@@ -303,7 +306,7 @@ met on the way.
 | amp | spice/amp.spice | benches/amp.sp, with benches/zero_figure.py on its sign faults |
 | vco | spice/vco.spice | benches/vco.sp, with benches/zero_figure.py on its monotonicity faults; `vco_top` on the core |
 | core | spice/core.spice, the five blocks; drawn by layout/core.py | `signoff/core.toml`: DRC, LVS, PEX, the lock and `vco_top` on the extraction |
-| seq | rtl/seq.sv, synthesised by Yosys onto sky130_fd_sc_hd | benches/counter.sp through `eldtick.counter` |
+| seq | rtl/seq.sv, synthesised by Yosys onto sky130_fd_sc_hd | benches/seq_tb.sv in Icarus through `eldtick.seqbench`, on the RTL and the gates; benches/counter.sp through `eldtick.counter`; flow/ through OpenROAD by `eldtick.flow` |
 | eldtick | spice/eldtick.spice: core, seq and the CLK buffer | benches/loop.sp through `eldtick.benches` |
 
 The whole-loop benches (lock, power, iref, trim, tc, line, ripple, startup, step, stall,
@@ -321,13 +324,28 @@ doc/notes/fault-runaway-loop.md). The benches' own checks
 (`counter.miscounts`, `amp.sign_faults`, `vco.mono_faults`, `vco_top.headroom`,
 `stall.bound`, `trim.code_response`) do the same unless signoff/pending lists them.
 
+The sequencer's logic bench (benches/seq_tb.sv) runs in Icarus twice, on the RTL and on
+the Yosys gates with the kit's Verilog models, against a reference counter. It checks
+every state at mid-period, one phase high at a time, four VCO edges per CLK cycle, no
+CLK pulse shorter than two VCO periods, and CLK low with every output known in reset.
+Each of 16 releases and 16 resets falls at its own point of the VCO period. It also
+checks that the core of the run's netlist has the pins the sequencer meets. A planted
+logic fault (tests/faults/seq_q0_takes_q1.patch) makes the counter skip two states.
+
+The flow (flow/config.mk) takes the sequencer and the CLK buffer through the stock
+OpenROAD flow on sky130hd at the ss_n40C_1v60 and ff_n40C_1v95 corners, with a 5 %
+derate and the 2.5 µs VCO period. The platform's power straps need a core of about
+29 µm a side, so the die is 45 × 45 µm (2025 µm²) for 137.6 µm² of cells. The worst
+slack is the fast corner's hold, 0.23 ns.
+
 The error budget is in doc/budget.rst and the review findings with their tests in
 doc/design_review.rst. Design failures met on the way are in doc/notes/.
 
 ## Use
 
-The project needs the `signoff` command, ngspice, Yosys, Magic, the sky130A PDK under
-$PDK_ROOT, and Python 3.11 with pip. The Python packages it imports (numpy, pytest and
+The project needs the `signoff` command, ngspice, Yosys, Magic, Icarus Verilog, the
+sky130A PDK under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME (/opt/orfs/flow when
+unset), and Python 3.11 with pip. The Python packages it imports (numpy, pytest and
 gdstk) are listed in requirements.txt, and every make target that builds installs them
 first through `make deps`, so a new machine needs no step of its own. The layout plot
 needs the klayout module of $PYTHON_EXE. From a clean clone of commit e067678, in a new
