@@ -85,7 +85,13 @@ the pin current times R(code).
 | step_overshoot (%) | ≤ 20 | tt | 0.091 | 0.245 | met |
 | | | ss_cold | 0.162 | 1.41 | met |
 | | | ff_hot | 0.313 | 1.78 | met |
-| untrimmed_sigma, phase_margin, model_agreement | | | | | model not built |
+| untrimmed_sigma (σ/mean, 30 draws, code 38) | ≤ 0.02 | tt | – | see Model | met |
+| phase_margin (°, model) | ≥ 45 | tt | – | 78.6 | met |
+| | | ss_cold | – | 76.5 | met |
+| | | ff_hot | – | 77.5 | met |
+| model_agreement (%, code 38) | ≤ 0.3 | tt | – | 0.012 | met |
+| | | ss_cold | – | 0.033 | met |
+| | | ff_hot | – | 0.008 | met |
 | logic_bench (failures) | 0 | none | 0 | – | met |
 | logic_reset (unknown outputs) | 0 | none | 0 | – | met |
 | flow_slack (ns, slow and fast, 5 % derate) | ≥ 0 | its own | 0.2345 (hold, fast) | – | met |
@@ -168,6 +174,58 @@ with an empty HOME and gdstk uninstalled beforehand and nothing else running, to
 caught in 307 s, on one core. The same run on commit 083b57e, with the same figures,
 took 74.1 minutes (508 CPU-minutes, rows 68 minutes, fault 354 s), so the margin to the
 75 minutes we aim at is small and moves with the machine.
+
+### Model
+
+model/eldtick.sv is the loop as a sampled system in real-number SystemVerilog, one step
+per CLK cycle, and model/model_tb.sv runs it in Icarus:
+
+| Step | Equation |
+|---|---|
+| period | T = 4/F_VCO(VCTL), F_VCO measured at the precharge and 50 mV above, linear in ln F |
+| charge | V_pk = IC·(T/2)/C_SW' + δ |
+| share | V_H ← V_H + α·(V_pk − V_H), α = C_SW'/(C_SW' + C_H') |
+| OTA | VCTL ← VCTL + G_m·(V_H − V_REF − V_os)·T/C_OUT |
+| reference | V_REF = I_REF·R_M·(1.25 − 0.00794·code)·(1 + tc1·ΔT + tc2·ΔT²) |
+| lock | F = IC/(2·C_SW'·(V_REF + V_os − δ)) |
+| loop gain | g = (G_m·T/C_OUT)·(V_pk − δ)·K_F, L(z) = g·α·z/((z − 1)(z − 1 + α)) |
+
+The `model`, `loop` and `spread` benches (`eldtick/model.py`) measure these parameters
+on the netlist that signoff gives the run, the extracted core, at the run's corner and
+mismatch draw. Two DC points with V_H held 5 mV either side of V_REF and VCTL held at
+the precharge give G_m and V_os, and a third with SW held at mid-ramp gives IC, which
+predicts the lock period. One transient then drives the phases from sources (benches/
+forced.sp): six cycles 1.5 % longer and six 1.5 % shorter than that period, whose held
+V_H give IC/C_SW' and δ, the first shorter cycle gives α, and a last cycle with VCTL
+50 mV higher gives the second VCO point. C_SW' and C_OUT are the MIM units on SW and
+VCTL at the corner plus the extracted wiring on SW and IC and on VCTL, and R_REF's
+temperature coefficients come from the rref deck at −20, 27 and 85 °C. Two false starts
+on the way are in doc/notes/model-block-parameters.md.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| V_REF (V) | 0.4001 | 0.4311 | 0.3627 |
+| IC (nA), C_SW' (pF), δ (mV) | 100.26, 1.250, −1.01 | 96.87, 1.400, −0.77 | 102.84, 1.107, −1.22 |
+| α | 0.692 | 0.701 | 0.680 |
+| G_m (nS), V_os (mV), C_OUT (pF) | 76.2, 0.019, 10.27 | 69.9, 0.204, 11.53 | 78.7, −0.148, 9.09 |
+| model lock, code 38 (kHz) | 100.02 | 80.058 | 127.66 |
+| transistor lock, code 38 (kHz) | 100.03 | 80.084 | 127.65 |
+| model_agreement (%) | 0.012 | 0.033 | 0.008 |
+| K_F at lock (/V), g | 7.23, 0.215 | 8.03, 0.263 | 9.35, 0.231 |
+| phase_margin (°) | 78.6 | 76.5 | 77.5 |
+
+These are `signoff sim signoff/eldtick.toml model` and `loop` at the three corners on
+the working tree of the commit that added the model; the transistor lock runs from
+reset at code 38 and passes the lock test. The fault tests/faults/cout_tenth.patch draws
+C_OUT as one unit of a tenth of its area, and the `loop` bench then reads C_OUT =
+1.06 pF, g = 2.08 and a phase margin of 28.7° at tt (`signoff sim` of `loop` on a
+patched copy), so phase_margin catches it.
+
+`make model-checks` runs the `loop` bench at each corner and the `spread` bench over its
+30 draws at −20, 27 and 85 °C, takes each parameter between those temperatures on a
+quadratic, and writes doc/model-checks.md: the trimmed frequency in 5 °C steps at each
+corner, the box TC of each draw, and the trim of a part 3σ slow or fast at ss_cold and
+ff_hot. It takes about 30 minutes on 8 cores and is not part of CI.
 
 ### Crossings
 
@@ -308,6 +366,7 @@ met on the way.
 | core | spice/core.spice, the five blocks; drawn by layout/core.py | `signoff/core.toml`: DRC, LVS, PEX, the lock and `vco_top` on the extraction |
 | seq | rtl/seq.sv, synthesised by Yosys onto sky130_fd_sc_hd | benches/seq_tb.sv in Icarus through `eldtick.seqbench`, on the RTL and the gates; benches/counter.sp through `eldtick.counter`; flow/ through OpenROAD by `eldtick.flow` |
 | eldtick | spice/eldtick.spice: core, seq and the CLK buffer | benches/loop.sp through `eldtick.benches` |
+| model | model/eldtick.sv, run by model/model_tb.sv in Icarus | benches/forced.sp through `eldtick.model` (`model`, `loop`, `spread`); tests/test_model.py |
 
 The whole-loop benches (lock, power, iref, trim, tc, line, ripple, startup, step, stall,
 reset, ripple_centred) are command benches in `eldtick/benches.py`. Each builds its deck
