@@ -289,6 +289,17 @@ Drawn core
        and the ring node xvco_a1 are labelled in the core's top cell beside the ports
      - the layout fault (tests/faults/layout_last_join.patch) caught by LVS in
        ``signoff run signoff/core.toml``
+   * - 34
+     - The model's benches may list only ``core``, and block decks without their wire
+       loads leave about 13 fF out of C_SW', so the model would lock about 1 % above
+       the extracted transistors against the 0.3 % row.
+     - model_agreement misses from a bookkeeping gap
+     - ``model``, ``loop`` and ``spread`` list ``core`` and measure every parameter on
+       the run's netlist, the extraction: G_m, V_os and IC by DC, IC/C_SW' and δ from
+       the held V_H of forced cycles about the lock, C_SW' and C_OUT from the MIM units
+       plus the extracted wiring on SW, IC and VCTL
+     - ``model`` at three corners against a transistor lock from reset in the same
+       bench: 0.012, 0.033 and 0.008 % (``signoff sim``, README, Model)
 
 Drawn core, second review
 -------------------------
