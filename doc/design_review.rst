@@ -55,7 +55,9 @@ Plan
        150 ppm/°C, and tc_box runs without mismatch.
      - risks tc_box in silicon
      - Mirror sized for σ(IC/IR) ≤ 0.25 %, 3σ drift carried in the TC budget.
-     - model TC sweep over 30 mismatch draws (comes with the model, pending)
+     - ``make model-checks``: the model's box TC of each of the 30 draws at tt from
+       parameters measured at −20, 27 and 85 °C, mean 43.2 and largest 48.4 ppm/°C
+       (doc/model-checks.md, commit 597647b)
    * - 7
      - CLK from the counter's upper bit is high in reset and gives a runt pulse at
        release.
@@ -96,8 +98,8 @@ Plan
        outside 1 % at the slow and fast ends.
      - blocks trimmed_frequency with mismatch
      - R_REF = R_M·(1.25 − 0.00794·c), R_M = 1.051·R_D.
-     - ``rref`` prints the spare range; the ±3σ trim check comes with the model
-       (pending)
+     - ``rref`` prints the spare range; ``make model-checks`` trims a part 3σ slow and
+       fast at ss_cold and ff_hot to within 0.51 % (doc/model-checks.md, commit 597647b)
 
 First cut
 ---------

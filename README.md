@@ -85,7 +85,7 @@ the pin current times R(code).
 | step_overshoot (%) | ≤ 20 | tt | 0.091 | 0.245 | met |
 | | | ss_cold | 0.162 | 1.41 | met |
 | | | ff_hot | 0.313 | 1.78 | met |
-| untrimmed_sigma (σ/mean, 30 draws, code 38) | ≤ 0.02 | tt | – | see Model | met |
+| untrimmed_sigma (σ/mean, 30 draws, code 38) | ≤ 0.02 | tt | – | 0.0061 | met |
 | phase_margin (°, model) | ≥ 45 | tt | – | 78.6 | met |
 | | | ss_cold | – | 76.5 | met |
 | | | ff_hot | – | 77.5 | met |
@@ -225,7 +225,23 @@ patched copy), so phase_margin catches it.
 30 draws at −20, 27 and 85 °C, takes each parameter between those temperatures on a
 quadratic, and writes doc/model-checks.md: the trimmed frequency in 5 °C steps at each
 corner, the box TC of each draw, and the trim of a part 3σ slow or fast at ss_cold and
-ff_hot. It takes about 30 minutes on 8 cores and is not part of CI.
+ff_hot. It takes about 12 minutes on 8 cores and is not part of CI. On commit 597647b
+it gave:
+
+| Check | tt | ss_cold | ff_hot | Aim |
+|---|---|---|---|---|
+| box TC, −20 to 85 °C in 5 °C steps, trimmed (ppm/°C) | 40.7 (code 38) | 64.8 (code 61) | 64.7 (code 4) | tc_box, 150 |
+| box TC of the 30 draws: mean, σ, largest (ppm/°C) | 43.2, 2.7, 48.4 | | | tc_box, 150 (review finding 6) |
+| untrimmed σ/mean of the 30 draws at 27 °C (%) | 0.613 | | | untrimmed_sigma, 2 |
+| error after trim of a part 3σ slow / fast (%) | | −0.048 / −0.507 | +0.224 / −0.000 | 1 (review finding 12) |
+
+The fine sweep finds the box TC a few ppm/°C above the tc bench's three points at
+ss_cold and ff_hot (59.0 and 62.1), because the curve peaks between them, near 45 °C at
+ss_cold and 20 °C at ff_hot. The 3σ part is the model's lock at each code scaled by
+1 ± 3·0.613 %; the slow part at ss_cold takes code 63, the top of the ladder.
+The untrimmed_sigma row itself is judged at tt and 27 °C by `signoff run` over the 30
+seeds; in the same `make model-checks` it read 0.0061 at 27 °C and 0.0065 and 0.0058 at
+−20 and 85 °C.
 
 ### Crossings
 
