@@ -452,4 +452,10 @@ doc/crossings.md and doc/budget.rst.
 `make reset` and `make ripple-centred` run the recorded checks, about 45 and 12 minutes on
 one and three cores on the extraction. Neither is part of CI.
 
+`make model-checks` runs the model's recorded checks (Model). `make datasheet
+DATASHEET_NAME="..."` writes doc/datasheet.md and its plots in doc/datasheet/ from the
+recorded tables of a finished `make check` (build/signoff/eldtick and build/signoff/core)
+and doc/model-checks.md; it simulates nothing, installs matplotlib from
+doc/requirements.txt, and names the run as given.
+
 `make gmid` writes the gm/ID tables used for sizing to build/gmid/.
