@@ -24,27 +24,27 @@ x63 t63 0 vdd vdd vdd vdd vdd vdd rref
 vt63i t63i 0 0.4
 x63i t63i 0 vdd vdd vdd vdd vdd vdd rref_ideal
 
-* ladder with ideal switches, section lengths as in the rref block
+* ladder with ideal switches, section lengths as in the rref block, one stripe each
 * Keep in step with the rref block's sections.
 .subckt rref_ideal TOP VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-xrfx TOP f1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=73.63
+xrfx TOP f1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=367.5
 xrfh f1 s5 VSS sky130_fd_pr__res_high_po w=0.35 l=2572
-xr5x s5 s5m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=24.96
+xr5x s5 s5m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=124.5
 xr5h s5m s4 VSS sky130_fd_pr__res_high_po w=0.35 l=870.5
 s5 s5 s4 TRIM5 VSS swid
-xr4x s4 s4m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
+xr4x s4 s4m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=62.24
 xr4h s4m s3 VSS sky130_fd_pr__res_high_po w=0.35 l=434.8
 s4 s4 s3 TRIM4 VSS swid
-xr3x s3 s3m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.263
+xr3x s3 s3m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=31.1
 xr3h s3m s2 VSS sky130_fd_pr__res_high_po w=0.35 l=216.9
 s3 s3 s2 TRIM3 VSS swid
-xr2x s2 s2m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.146
+xr2x s2 s2m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=15.53
 xr2h s2m s1 VSS sky130_fd_pr__res_high_po w=0.35 l=108
 s2 s2 s1 TRIM2 VSS swid
-xr1x s1 s1m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1.588
+xr1x s1 s1m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=7.753
 xr1h s1m s0 VSS sky130_fd_pr__res_high_po w=0.35 l=53.52
 s1 s1 s0 TRIM1 VSS swid
-xr0x s0 s0m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8088
+xr0x s0 s0m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=3.862
 xr0h s0m VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26.28
 s0 s0 VSS TRIM0 VSS swid
 .model swid sw vt=0.5 vh=0 ron=1m roff=1e15

@@ -28,7 +28,7 @@ of F, so the offset's σ is σ(V_os)/V_REF.
      - 40.9 / 56.9 / 63.3 [1]_
      -
      - 0.1
-     - 0.170 [3]_
+     - 0.052 [5]_
      - box TC of R at code 38, ``rref``
    * - trim switch on-resistance
      - 10
@@ -86,7 +86,7 @@ of F, so the offset's σ is σ(V_os)/V_REF.
      - **47 / 62 / 70, linear sum, trim switches at code 38**
      - **0.26 (row 1.0)**
      - **0.58 (row 2.0)**
-     - **0.54 RSS**
+     - **0.52 RSS**
      -
 
 .. [1] ``make blocks``, the ``rref`` bench.
@@ -96,6 +96,8 @@ of F, so the offset's σ is σ(V_os)/V_REF.
    build/mismatch.txt.
 .. [4] The ``trimsw`` bench through ``signoff sim`` at tt, ss_cold and ff_hot. Code 0 adds
    −0.15 / −0.11 / −0.09.
+.. [5] The rref_code38 bench of ``make mismatch`` with the xhigh sections at w = 1.41 µm,
+   30 fixed seeds at tt (doc/notes/rref-xhigh-mismatch.md); 0.170 % at w = 0.35 µm in [3]_.
 
 The temperature figures are systematic. The kit's MIM capacitor has no temperature
 coefficient, so C_SW' moves only through the switch devices on SW and IC. The earlier

@@ -10,6 +10,8 @@ HD_SPICE = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sk
 
 XHIGH = "sky130_fd_pr__res_xhigh_po"
 XHIGH_TC2 = 2.7e-6
+# the kit's drawn widths of res_xhigh_po
+XHIGH_WIDTHS = ("0p35", "0p69", "1p41", "2p85", "5p73")
 
 
 def logical_lines(text):
@@ -94,10 +96,11 @@ def xhigh_restore(text, top_lines):
     B source, so we alter tc1 and tc2 of each body by hand, with tc1 taken at the
     corner's sheet resistance.
     """
-    # The kit's combined models draw the _0p35 cell that Magic extracts as a wrapper
-    # around the plain resistor, instance x0.
+    # The kit's combined models draw the cell of each width that Magic extracts
+    # (_0p35, _1p41, ...) as a wrapper around the plain resistor, instance x0.
     paths = device_paths(text, top_lines, XHIGH)
-    paths += [f"{path}.x0" for path in device_paths(text, top_lines, XHIGH + "_0p35")]
+    for width in XHIGH_WIDTHS:
+        paths += [f"{path}.x0" for path in device_paths(text, top_lines, f"{XHIGH}_{width}")]
     if not paths:
         raise ValueError("no res_xhigh_po below the bench's instances")
     circuit = [

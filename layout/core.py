@@ -96,7 +96,7 @@ def device_key(model, params, bias=""):
     if kind(model) == "mos":
         return (model, params["w"], params["l"]) + ((bias,) if bias else ())
     if kind(model) == "res":
-        return (model, params["l"], bias)
+        return (model, params["l"], bias, params.get("w", "0.35"))
     if kind(model) == "mim":
         return (model, params["w"], params["l"])
     return (model,)
@@ -114,7 +114,8 @@ def generator_call(key):
     if kind(model) == "mos":
         return model, f"w {key[1]} l {key[2]} nf 1 guard 1 topc 0 botc 1 viagt 100"
     if kind(model) == "res":
-        return model + "_0p35", f"l {key[1]} nx 1 guard 1 viagt 100" + (" n_guard 1" if key[2] == "nwell" else "")
+        width = "_" + key[3].replace(".", "p").ljust(4, "0")
+        return model + width, f"l {key[1]} nx 1 guard 1 viagt 100" + (" n_guard 1" if key[2] == "nwell" else "")
     # A top-plate contact over 10 % of the plate keeps its fringe to the bottom plate
     # near 8 fF; a full contact gives 54 fF on C_SW.
     return model, f"w {key[1]} l {key[2]} ccov 10"

@@ -1,14 +1,20 @@
 * Eldtick reference resistor with six-bit trim
 .subckt rref TOP VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-* Every section is res_xhigh_po then res_high_po (w=0.35), 17.5 % xhigh by value, so the
-* TC1s cancel and the TC2 bow is centred on -20 to 85 C. R = R_M*(1.25 - 0.00794*code),
+* Every section is res_xhigh_po (w=1.41) then res_high_po (w=0.35), 17.5 % xhigh by value,
+* so the TC1s cancel and the TC2 bow is centred on -20 to 85 C. R = R_M*(1.25 - 0.00794*code),
 * R_M = 4.137 MOhm = 1.051*R_D, with R_D from the lock at tt. Lengths include the kit's head resistance.
 * A set TRIM bit shorts its section, so a higher code gives a higher frequency.
-* Long res_high_po sections are drawn as straight stripes in series. Each stripe
-* brings one more head (0.968 um of body at tt), taken off the stripe lengths.
+* Long sections are drawn as straight stripes in series, at most one res_high_po
+* stripe tall. Each stripe brings one more head, taken off the stripe lengths.
+* xhigh at w=1.41: its body mismatch set R_REF's sigma, 0.170 % at w=0.35 against
+* the 0.1 % share, 0.069 % at w=1.41 (make mismatch).
 
 * fixed part, 0.75 R_M
-xrfx TOP f1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=73.63
+xrfx_1 TOP rfx_1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=73.47
+xrfx_2 rfx_1 rfx_2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=73.47
+xrfx_3 rfx_2 rfx_3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=73.47
+xrfx_4 rfx_3 rfx_4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=73.47
+xrfx_5 rfx_4 f1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=73.47
 xrfh_1 f1 rfh_1 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
 xrfh_2 rfh_1 rfh_2 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
 xrfh_3 rfh_2 rfh_3 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
@@ -41,7 +47,8 @@ xrfh_29 rfh_28 rfh_29 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
 xrfh_30 rfh_29 s5 VSS sky130_fd_pr__res_high_po w=0.35 l=84.8
 
 * 32 LSB
-xr5x s5 s5m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=24.96
+xr5x_1 s5 r5x_1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=62.21
+xr5x_2 r5x_1 s5m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=62.21
 xr5h_1 s5m r5h_1 VSS sky130_fd_pr__res_high_po w=0.35 l=86.18
 xr5h_2 r5h_1 r5h_2 VSS sky130_fd_pr__res_high_po w=0.35 l=86.18
 xr5h_3 r5h_2 r5h_3 VSS sky130_fd_pr__res_high_po w=0.35 l=86.18
@@ -55,7 +62,7 @@ xr5h_10 r5h_9 s4 VSS sky130_fd_pr__res_high_po w=0.35 l=86.18
 xs5 s5 TRIM5 s4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 16 LSB
-xr4x s4 s4m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.5
+xr4x s4 s4m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=62.24
 xr4h_1 s4m r4h_1 VSS sky130_fd_pr__res_high_po w=0.35 l=86.185
 xr4h_2 r4h_1 r4h_2 VSS sky130_fd_pr__res_high_po w=0.35 l=86.185
 xr4h_3 r4h_2 r4h_3 VSS sky130_fd_pr__res_high_po w=0.35 l=86.185
@@ -64,25 +71,25 @@ xr4h_5 r4h_4 s3 VSS sky130_fd_pr__res_high_po w=0.35 l=86.185
 xs4 s4 TRIM4 s3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 8 LSB
-xr3x s3 s3m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.263
+xr3x s3 s3m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=31.1
 xr3h_1 s3m r3h_1 VSS sky130_fd_pr__res_high_po w=0.35 l=71.655
 xr3h_2 r3h_1 r3h_2 VSS sky130_fd_pr__res_high_po w=0.35 l=71.655
 xr3h_3 r3h_2 s2 VSS sky130_fd_pr__res_high_po w=0.35 l=71.655
 xs3 s3 TRIM3 s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 4 LSB
-xr2x s2 s2m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.146
+xr2x s2 s2m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=15.53
 xr2h_1 s2m r2h_1 VSS sky130_fd_pr__res_high_po w=0.35 l=53.515
 xr2h_2 r2h_1 s1 VSS sky130_fd_pr__res_high_po w=0.35 l=53.515
 xs2 s2 TRIM2 s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 2 LSB
-xr1x s1 s1m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1.588
+xr1x s1 s1m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=7.753
 xr1h s1m s0 VSS sky130_fd_pr__res_high_po w=0.35 l=53.52
 xs1 s1 TRIM1 s0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 1 LSB, next to ground
-xr0x s0 s0m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8088
+xr0x s0 s0m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=3.862
 xr0h s0m VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26.28
 xs0 s0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -104,3 +104,19 @@ def test_line_added_inside_its_subcircuit():
 def test_line_added_to_a_missing_subcircuit_fails():
     with pytest.raises(ValueError):
         add_to_subcircuit(NETLIST, "nokit_cell", "vforce m VSS 0.5")
+
+
+EXTRACTED_WIDTHS = """
+.subckt core TOP VSS
+X0 TOP a VSS sky130_fd_pr__res_xhigh_po_1p41 l=73.47
+X1 a b VSS sky130_fd_pr__res_xhigh_po_0p35 l=10
+X2 b VSS VSS sky130_fd_pr__res_high_po_0p35 l=84.8
+.ends
+"""
+
+
+def test_restore_finds_extracted_cells_of_every_width():
+    circuit, control, count = xhigh_restore(EXTRACTED_WIDTHS, ["xdut top 0 core"])
+    assert count == 2
+    assert "alter @b.xdut.x0.x0.brbody[tc1] = $&xhigh_tc1" in control
+    assert "alter @b.xdut.x1.x0.brbody[tc1] = $&xhigh_tc1" in control
