@@ -29,6 +29,10 @@ def make(flow_home, work, log, *arguments):
                "NUM_CORES=1", *arguments]
     # Yosys's abc can hang on a long TMPDIR when TERM is unset, as under CI.
     env = dict(os.environ, TMPDIR="/tmp")
+    # Under `make -j` the flow's make would join the outer jobserver and run its steps
+    # in parallel, which the flow's rules do not allow for.
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        env.pop(name, None)
     with open(log, "w") as log_file:
         result = subprocess.run(command, cwd=work, env=env, stdin=subprocess.DEVNULL,
                                 stdout=log_file, stderr=subprocess.STDOUT)
