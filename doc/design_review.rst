@@ -56,8 +56,8 @@ Plan
      - risks tc_box in silicon
      - Mirror sized for σ(IC/IR) ≤ 0.25 %, 3σ drift carried in the TC budget.
      - ``make model-checks``: the model's box TC of each of the 30 draws at tt from
-       parameters measured at −20, 27 and 85 °C, mean 43.2 and largest 48.4 ppm/°C
-       (doc/model-checks.md, commit 597647b)
+       parameters measured at −20, 27 and 85 °C, mean 42.2 and largest 48.5 ppm/°C
+       (doc/model-checks.md, commit 5878dbe)
    * - 7
      - CLK from the counter's upper bit is high in reset and gives a runt pulse at
        release.
@@ -99,7 +99,7 @@ Plan
      - blocks trimmed_frequency with mismatch
      - R_REF = R_M·(1.25 − 0.00794·c), R_M = 1.051·R_D.
      - ``rref`` prints the spare range; ``make model-checks`` trims a part 3σ slow and
-       fast at ss_cold and ff_hot to within 0.51 % (doc/model-checks.md, commit 597647b)
+       fast at ss_cold and ff_hot to within 0.37 % (doc/model-checks.md, commit 5878dbe)
 
 First cut
 ---------
@@ -301,7 +301,8 @@ Drawn core
        the held V_H of forced cycles about the lock, C_SW' and C_OUT from the MIM units
        plus the extracted wiring on SW, IC and VCTL
      - ``model`` at three corners against a transistor lock from reset in the same
-       bench: 0.012, 0.033 and 0.008 % (``signoff sim``, README, Model)
+       bench: 0.011, 0.033 and 0.011 % (``signoff run`` in the ``.ci/run`` of commit
+       988b7df, README, Model)
 
 Drawn core, second review
 -------------------------

@@ -30,9 +30,8 @@ The sequencer is a two-bit Johnson counter on the VCO clock: two VCO periods of
 charge, one of share and one of discharge. CLK is its lower bit, low in reset. While
 RST_N is low the OTA is cut off its output capacitor, and VCTL is precharged by a
 replica of the VCO's control path that takes the IC branch, so every release starts
-near the lock voltage: at code 38 on the extraction, 14 mV above it at tt, 38 mV below
-at ss_cold and 4 mV above at ff_hot (`stall` and `startup` in the `.ci/run` of commit
-e067678).
+near the lock voltage: at code 38 on the extraction, 8 mV above it at tt, 38 mV below
+at ss_cold and 6 mV below at ff_hot (`stall` in the `.ci/run` of commit 988b7df).
 
 ## Pins
 
@@ -49,10 +48,14 @@ e067678).
 
 Every row is judged on the extracted core: the layout key of signoff/eldtick.toml hands
 each bench the flat netlist that signoff extracts from the drawn core. The extracted
-column is the `signoff run` in the `.ci/run` of commit e067678 on a clean clone (SIGNOFF
-OPEN, every failing item in signoff/pending). The schematic column is the `.ci/run` of
-commit e018c5e, on the block files before the lvt ring, the FLOOR bypass, the smaller
-C_SW, the replica set on the extraction and the OTA sized for offset. Every loop figure
+column is the `signoff run` in the `.ci/run` of commit 988b7df on a clean clone, which
+ended in SIGNOFF PASS for both configurations (the stretch row power_budget is reported
+as missed and listed in signoff/pending). The logic and flow rows use no netlist of the
+core beyond its pins, and their figures are from the same run. The schematic column is
+the `.ci/run` of commit e018c5e, on the block files before the lvt ring, the FLOOR
+bypass, the smaller C_SW, the replica set on the extraction, the OTA sized for offset
+and the wider xhigh sections. doc/datasheet.md gives the same run's figures with the
+power split, the trim table and the main curves, written by doc/datasheet.py. Every loop figure
 comes from a run that starts from the operating point in reset (or from the supply
 ramp), releases RST_N and passes the lock test: the last five CLK cycles within 0.01 %
 of the five before, four VCO edges in each of those ten cycles, and V_REF within 1 % of
@@ -60,84 +63,86 @@ the pin current times R(code).
 
 | Row | Limit | Corner | Schematic | Extracted | State |
 |---|---|---|---|---|---|
-| lock_typical (kHz, code 38) | 95 to 105 | tt | 101.27 | 100.007 | met |
-| trimmed_frequency (%, 27 °C, 1.8 V) | ≤ 1 | tt | 0.378 (code 36) | 0.007 (code 38) | met |
-| | | ss_cold | 0.441 (code 60) | 0.247 (code 61) | met |
-| | | ff_hot | 0.132 (code 1) | 0.023 (code 4) | met |
-| iref_rejection (%) | ≤ 0.5 | tt | 0.024 | 0.091 | met |
-| | | ss_cold | 0.025 | 0.068 | met |
-| | | ff_hot | 0.033 | 0.121 | met |
-| line_sensitivity (%/V) | ≤ 1 | tt | 0.079 | 0.283 | met |
-| | | ss_cold | 0.117 | 0.193 | met |
-| | | ff_hot | 0.051 | 0.392 | met |
-| tc_box (ppm/°C, trimmed code) | ≤ 150 | tt | 41.4 | 39.2 | met |
-| | | ss_cold | 61.8 | 59.0 | met |
-| | | ff_hot | 61.3 | 62.1 | met |
-| tc_box_stretch (ppm/°C) | ≤ 60 | tt | 41.4 | 39.2 | stretch, met |
-| supply_square (%) | ≤ 0.2 | tt | 0.043 | 0.023 | met |
-| | | ss_cold | 0.036 | 0.050 | met |
-| | | ff_hot | 0.023 | 0.018 | met |
-| startup (ms from the ramp) | ≤ 2 | tt | 0.414 | 0.734 | met |
-| | | ss_cold | 0.605 | 0.834 | met |
-| | | ff_hot | 0.419 | 0.647 | met |
-| power (µW) | ≤ 1.5 | tt | 0.728 | 0.815 | met |
-| power_budget (µW) | ≤ 0.76 | tt | 0.728 | 0.815 | stretch, missed (pending) |
-| step_overshoot (%) | ≤ 20 | tt | 0.091 | 0.245 | met |
-| | | ss_cold | 0.162 | 1.41 | met |
-| | | ff_hot | 0.313 | 1.78 | met |
-| untrimmed_sigma (σ/mean, 30 draws, code 38) | ≤ 0.02 | tt | – | 0.0061 | met |
+| lock_typical (kHz, code 38) | 95 to 105 | tt | 101.27 | 100.035 | met |
+| trimmed_frequency (%, 27 °C, 1.8 V) | ≤ 1 | tt | 0.378 (code 36) | 0.035 (code 38) | met |
+| | | ss_cold | 0.441 (code 60) | 0.309 (code 61) | met |
+| | | ff_hot | 0.132 (code 1) | 0.180 (code 4) | met |
+| iref_rejection (%) | ≤ 0.5 | tt | 0.024 | 0.034 | met |
+| | | ss_cold | 0.025 | 0.029 | met |
+| | | ff_hot | 0.033 | 0.040 | met |
+| line_sensitivity (%/V) | ≤ 1 | tt | 0.079 | 0.041 | met |
+| | | ss_cold | 0.117 | 0.010 | met |
+| | | ff_hot | 0.051 | 0.081 | met |
+| tc_box (ppm/°C, trimmed code) | ≤ 150 | tt | 41.4 | 39.8 | met |
+| | | ss_cold | 61.8 | 58.7 | met |
+| | | ff_hot | 61.3 | 61.8 | met |
+| tc_box_stretch (ppm/°C) | ≤ 60 | tt | 41.4 | 39.8 | stretch, met |
+| supply_square (%) | ≤ 0.2 | tt | 0.043 | 0.013 | met |
+| | | ss_cold | 0.036 | 0.062 | met |
+| | | ff_hot | 0.023 | 0.050 | met |
+| startup (ms from the ramp) | ≤ 2 | tt | 0.414 | 0.706 | met |
+| | | ss_cold | 0.605 | 0.839 | met |
+| | | ff_hot | 0.419 | 0.614 | met |
+| power (µW) | ≤ 1.5 | tt | 0.728 | 0.783 | met |
+| power_budget (µW) | ≤ 0.76 | tt | 0.728 | 0.783 | stretch, missed (pending) |
+| step_overshoot (%) | ≤ 20 | tt | 0.091 | 0.710 | met |
+| | | ss_cold | 0.162 | 1.95 | met |
+| | | ff_hot | 0.313 | 4.37 | met |
+| untrimmed_sigma (σ/mean, 30 draws, code 38) | ≤ 0.02 | tt | – | 0.0038 | met |
 | phase_margin (°, model) | ≥ 45 | tt | – | 78.6 | met |
-| | | ss_cold | – | 76.5 | met |
+| | | ss_cold | – | 76.4 | met |
 | | | ff_hot | – | 77.5 | met |
-| model_agreement (%, code 38) | ≤ 0.3 | tt | – | 0.012 | met |
+| model_agreement (%, code 38) | ≤ 0.3 | tt | – | 0.011 | met |
 | | | ss_cold | – | 0.033 | met |
-| | | ff_hot | – | 0.008 | met |
-| logic_bench (failures) | 0 | none | 0 | – | met |
-| logic_reset (unknown outputs) | 0 | none | 0 | – | met |
-| flow_slack (ns, slow and fast, 5 % derate) | ≥ 0 | its own | 0.2345 (hold, fast) | – | met |
-| flow_violations (routing, antenna) | 0 | its own | 0 | – | met |
+| | | ff_hot | – | 0.011 | met |
+| logic_bench (failures) | 0 | none | – | 0 | met |
+| logic_reset (unknown outputs) | 0 | none | – | 0 | met |
+| flow_slack (ns, slow and fast, 5 % derate) | ≥ 0 | its own | – | 0.2345 (hold, fast) | met |
+| flow_violations (routing, antenna) | 0 | its own | – | 0 | met |
 
 Moves of more than 0.2 % of F or 10 ppm/°C, and their causes:
 
-- lock_typical, −1.25 %. SW carries 33.9 fF of wiring and IC 9.1 fF, which charge with
-  C_SW and add 3.5 % to it; C_SW is drawn 3.7 % smaller for them
+- lock_typical, −1.22 %. SW and IC carry 20.0 and 17.0 fF of wiring, which charge with
+  C_SW and add 3.0 % to it; C_SW is drawn 2.1 % smaller for them
   (doc/notes/csw-extracted-wiring.md). The current block files on the schematic lock at
-  105.03 kHz at tt (`signoff sim signoff/eldtick.toml lock --corner tt --schematic` on
-  commit e067678), so schematic to extraction is −4.8 %, of which the SW and IC wiring
-  are 3.5 %; the other 1.3 % has not been traced to a net.
-- trimmed_frequency at tt, 0.37 % of F. The residue is where the lock falls on the code
-  grid, whose steps are 0.63 to 1.05 %; the extracted tt lock at code 38 lands 0.007 %
+  103.36 kHz at tt (`signoff sim signoff/eldtick.toml lock --corner tt --schematic` on
+  commit 988b7df), so schematic to extraction is −3.2 %, of which the SW and IC wiring
+  are about 2.9 %; the other 0.3 % has not been traced to a net.
+- trimmed_frequency at tt, 0.34 % of F. The residue is where the lock falls on the code
+  grid, whose steps are 0.63 to 1.05 %; the extracted tt lock at code 38 lands 0.035 %
   from 100 kHz.
 
 The other moves stay within 0.2 % of F (the largest, trimmed_frequency at ss_cold, is
-0.19 %, and line at ff_hot moves 0.12 % over the 0.36 V range) and 3 ppm/°C. Start-up and overshoot are not frequency figures; both
-grew with the changes above, and neither has been traced to one of them.
+0.13 %; line moves at most 0.038 % over the 0.36 V range) and 3.1 ppm/°C. Start-up and
+overshoot are not frequency figures; both grew with the changes above, and neither has
+been traced to one of them.
 
 The tc bench trims with the code that R(code) predicts from one lock at 27 °C, and in
 this run it chose the trim bench's codes. Every run prints its pull-in, the first CLK
 cycle after release against the locked frequency. Released from the precharge at code
-38, the loop starts 9.2 % fast at tt, 26 % slow at ss_cold and 2.5 % fast at ff_hot
-(`iref`, 100 nA); in the trim searches at 27 °C, 26 % slow at ss_cold (code 61) and
-45 % fast at ff_hot (code 4), because the precharge follows the process and not the
-trim. The
-power bench's 452.7 nA splits into 328.1 nA for the mirror (I_REF and its copies, which
-feed the other blocks), 34.0 nA for the VCO, 8.2 nA for the switch drivers and 4.0 nA
-for the OTA's output branch in its schematic run with the same block files, and 22.5 nA
-for the sequencer and 9.8 nA for the CLK buffer, outside the core, in the extracted
-run: 406.6 nA in all. The other
-46 nA are the extracted wiring on the switched nets, about 29 nA on the VCO's 30 fF and
-20 nA on the csw drivers' 83 fF, from scratch runs of the power deck with that wiring
-deleted (doc/notes/power-extracted-wiring.md).
+38, the loop starts 4.4 % fast at tt, 28 % slow at ss_cold and 4.0 % slow at ff_hot
+(`iref`, 100 nA, at each corner's temperature); in the trim searches at 27 °C, 28 % slow
+at ss_cold (code 61) and 36 % fast at ff_hot (code 4), because the precharge follows the
+process and not the trim.
+
+The power bench's 435.3 nA at 100.04 kHz splits into 328.1 nA for the mirror (I_REF and
+its copies, which feed the other blocks), 33.4 nA for the VCO, 8.0 nA for the switch
+drivers and 4.0 nA for the OTA's output branch in its schematic run with the same block
+files, and 21.4 nA for the sequencer and 9.8 nA for the CLK buffer, outside the core, in
+the extracted run: 404.7 nA in all. The other 30.5 nA are the extracted wiring, most of
+it on the VCO (58 nA extracted against 33 nA on the schematic) and the csw drivers
+(13.5 against 8.0 nA), from a scratch run of the power deck with the core's VDD split by
+device group (doc/notes/power-extracted-wiring.md).
 
 | Check | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| start from VCTL at VSS, V_H high, RST_N high: lock (ms) | 1.98 | 2.93 | 1.22 | `stall` |
-| its bound, slew V_lock·C_OUT/I_max plus 1 ms (ms) | 2.46 | 3.33 | 2.05 | `stall` |
+| start from VCTL at VSS, V_H high, RST_N high: lock (ms) | 1.96 | 2.91 | 1.27 | `stall` |
+| its bound, slew V_lock·C_OUT/I_max plus 1 ms (ms) | 2.47 | 3.33 | 2.07 | `stall` |
 | transistor sequencer on the VCO's own CKV: miscounts | 0 | 0 | 0 | `counter` |
 | its CKV (kHz), CLK duty (%), shortest pulse (µs) | 394.9, 50.0, 5.06 | 399.7, 50.0, 5.00 | 400.4, 50.0, 4.99 | `counter` |
 | OTA output sign faults, V_H from VSS to VDD | 0 | 0 | 0 | `amp` |
 | VCO monotonicity faults | 0 | 0 | 0 | `vco` |
-| VCO top at VCTL = VDD − 0.3 V, extracted (kHz), against 400 kHz | 2339, 5.85 | 703, 1.76 | 4331, 10.8 | `vco_top` |
+| VCO top at VCTL = VDD − 0.3 V, extracted (kHz), against 400 kHz | 2328, 5.82 | 698, 1.74 | 4310, 10.8 | `vco_top` |
 
 These are from `make blocks` in the same `.ci/run`. The stall start takes V_H to
 VDD − 0.5 V and VCTL to VSS with RST_N high, and its bound integrates C_OUT/I over the
@@ -150,7 +155,7 @@ benches run on the block files, with no wiring:
 | mirror | IC/IR change from 0.1 to 0.65 V (%) | 0.005 | 0.004 | 0.006 |
 | mirror | IC compliance, 1 % of IC (V) | 1.197 | 0.959 | 1.444 |
 | rref | R at code 0 / 38 / 63 (MΩ) | 5.17 / 3.93 / 3.11 | 5.78 / 4.38 / 3.47 | 4.56 / 3.46 / 2.74 |
-| rref | box TC of R at code 38 (ppm/°C) | 38.9 | 58.1 | 61.3 |
+| rref | box TC of R at code 38 (ppm/°C) | 38.9 | 58.0 | 61.4 |
 | csw | V_H against IC·t/C_SW | 0.993 | 0.994 | 0.993 |
 | amp | DC gain (dB) / Gm (nS) | 67.0 / 75.0 | 66.3 / 80.3 | 67.4 / 69.1 |
 | amp | offset at 0.4 V (mV) | 0.009 | 0.093 | −0.066 |
@@ -167,13 +172,13 @@ from the hd Liberty nearest the corner (`eldtick/sequencer.py`), because the kit
 lose their state when ngspice steps long (doc/notes/seq-gear-trtol.md). On the
 extraction a run costs 400 to 750 CPU-seconds per simulated ms, depending on the load
 of the machine (`cpu_s_per_ms`); about 110 timepoints fall at each CKV edge
-(doc/notes/ci-loop-bench-time.md). The `.ci/run` of commit e067678 on a clean clone,
+(doc/notes/ci-loop-bench-time.md). The `.ci/run` of commit 988b7df on a clean clone,
 with an empty HOME and gdstk uninstalled beforehand and nothing else running, took
-67.8 minutes on 8 cores (475 CPU-minutes): the rows of `signoff run` took 62 minutes,
-`make blocks` ended half a minute before them, and the planted OTA swap was then
-caught in 307 s, on one core. The same run on commit 083b57e, with the same figures,
-took 74.1 minutes (508 CPU-minutes, rows 68 minutes, fault 354 s), so the margin to the
-75 minutes we aim at is small and moves with the machine.
+68.3 minutes on 8 cores (469 CPU-minutes): the rows of `signoff run` took 62 minutes,
+with the model, loop and spread benches, the sequencer bench and the flow among them,
+and the three planted faults were then caught in 348 s. The `.ci/run` of commit
+e067678, before the model, took 67.8 minutes (475 CPU-minutes) and that of commit
+083b57e 74.1 minutes, so the time moves by several minutes with the machine.
 
 ### Model
 
@@ -204,18 +209,18 @@ on the way are in doc/notes/model-block-parameters.md.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| V_REF (V) | 0.4001 | 0.4311 | 0.3627 |
-| IC (nA), C_SW' (pF), δ (mV) | 100.26, 1.250, −1.01 | 96.87, 1.400, −0.77 | 102.84, 1.107, −1.22 |
-| α | 0.692 | 0.701 | 0.680 |
+| V_REF (V) | 0.4000 | 0.4310 | 0.3627 |
+| IC (nA), C_SW' (pF), δ (mV) | 100.26, 1.250, −1.00 | 97.02, 1.400, −1.46 | 102.84, 1.107, −1.23 |
+| α | 0.692 | 0.700 | 0.680 |
 | G_m (nS), V_os (mV), C_OUT (pF) | 76.2, 0.019, 10.27 | 69.9, 0.204, 11.53 | 78.7, −0.148, 9.09 |
-| model lock, code 38 (kHz) | 100.02 | 80.058 | 127.66 |
-| transistor lock, code 38 (kHz) | 100.03 | 80.084 | 127.65 |
-| model_agreement (%) | 0.012 | 0.033 | 0.008 |
-| K_F at lock (/V), g | 7.23, 0.215 | 8.03, 0.263 | 9.35, 0.231 |
-| phase_margin (°) | 78.6 | 76.5 | 77.5 |
+| model lock, code 38 (kHz) | 100.02 | 80.061 | 127.67 |
+| transistor lock, code 38 (kHz) | 100.04 | 80.088 | 127.65 |
+| model_agreement (%) | 0.011 | 0.033 | 0.011 |
+| K_F at lock (/V), g | 7.26, 0.216 | 8.02, 0.263 | 9.36, 0.231 |
+| phase_margin (°) | 78.6 | 76.4 | 77.5 |
 
-These are `signoff sim signoff/eldtick.toml model` and `loop` at the three corners on
-the working tree of the commit that added the model; the transistor lock runs from
+These are the `model` and `loop` benches at the three corners in the `signoff run` of
+the `.ci/run` of commit 988b7df; the transistor lock runs from
 reset at code 38 and passes the lock test. The fault tests/faults/cout_tenth.patch draws
 C_OUT as one unit of a tenth of its area, and the `loop` bench then reads C_OUT =
 1.06 pF, g = 2.08 and a phase margin of 28.7° at tt (`signoff sim` of `loop` on a
@@ -225,23 +230,26 @@ patched copy), so phase_margin catches it.
 30 draws at −20, 27 and 85 °C, takes each parameter between those temperatures on a
 quadratic, and writes doc/model-checks.md: the trimmed frequency in 5 °C steps at each
 corner, the box TC of each draw, and the trim of a part 3σ slow or fast at ss_cold and
-ff_hot. It takes about 12 minutes on 8 cores and is not part of CI. On commit 597647b
+ff_hot. It takes about 12 minutes on 8 cores and is not part of CI. On commit 5878dbe
 it gave:
 
 | Check | tt | ss_cold | ff_hot | Aim |
 |---|---|---|---|---|
-| box TC, −20 to 85 °C in 5 °C steps, trimmed (ppm/°C) | 40.7 (code 38) | 64.8 (code 61) | 64.7 (code 4) | tc_box, 150 |
-| box TC of the 30 draws: mean, σ, largest (ppm/°C) | 43.2, 2.7, 48.4 | | | tc_box, 150 (review finding 6) |
-| untrimmed σ/mean of the 30 draws at 27 °C (%) | 0.613 | | | untrimmed_sigma, 2 |
-| error after trim of a part 3σ slow / fast (%) | | −0.048 / −0.507 | +0.224 / −0.000 | 1 (review finding 12) |
+| box TC, −20 to 85 °C in 5 °C steps, trimmed (ppm/°C) | 40.7 (code 38) | 69.2 (code 61) | 65.2 (code 4) | tc_box, 150 |
+| box TC of the 30 draws: mean, σ, largest (ppm/°C) | 42.2, 2.1, 48.5 | | | tc_box, 150 (review finding 6) |
+| untrimmed σ/mean of the 30 draws at 27 °C (%) | 0.376 | | | untrimmed_sigma, 2 |
+| error after trim of a part 3σ slow / fast (%) | | −0.370 / −0.182 | +0.284 / −0.059 | 1 (review finding 12) |
 
-The fine sweep finds the box TC a few ppm/°C above the tc bench's three points at
-ss_cold and ff_hot (59.0 and 62.1), because the curve peaks between them, near 45 °C at
-ss_cold and 20 °C at ff_hot. The 3σ part is the model's lock at each code scaled by
-1 ± 3·0.613 %; the slow part at ss_cold takes code 63, the top of the ladder.
+The fine sweep finds the box TC above the tc bench's three points at ss_cold and
+ff_hot (58.7 and 61.8 in the `.ci/run` of commit 988b7df), because the curve peaks
+between them, near 45 °C at ss_cold and 15 °C at ff_hot. The same target on commit
+597647b, before the wider xhigh sections, gave 64.8 ppm/°C at ss_cold: its −20 °C point
+lay 0.03 % higher, with IC read 0.16 % lower and δ 0.69 mV higher, which the lock
+equation nearly cancels. The 3σ part is the model's lock at each code scaled by
+1 ± 3·0.376 %; the slow part at ss_cold takes code 62, one below the top of the ladder.
 The untrimmed_sigma row itself is judged at tt and 27 °C by `signoff run` over the 30
-seeds; in the same `make model-checks` it read 0.0061 at 27 °C and 0.0065 and 0.0058 at
-−20 and 85 °C.
+seeds; in the same `make model-checks` it read 0.0038 at 27 °C and 0.0040 and 0.0036 at
+−20 and 85 °C, and 0.0061 on commit 597647b, before the wider xhigh sections.
 
 ### Crossings
 
@@ -316,7 +324,9 @@ C_SW and C_H, the mirror's reset steering and cascodes, the bias resistor, the m
 taps, and the three main legs. Each row of the main legs is ABC CBA, and a ring of
 shorted dummies surrounds the array. R_REF's stripes run in chain order with two
 dummies at each end, alternately flipped so that neighbouring stripes are joined head
-to head by short met2 links.
+to head by short met2 links. The res_xhigh_po sections are 1.41 µm wide, which takes
+R_REF's mismatch σ from 0.170 to 0.052 %, and the two longest are drawn as five and two
+stripes in series (doc/notes/rref-xhigh-mismatch.md).
 
 Outside the two groups below every device has its own guard ring of substrate or well taps.
 Gates leave each device downwards and sources, drains and bodies upwards, on met2 stubs
@@ -343,16 +353,16 @@ once. C_SW and C_H sit in the row above.
 | Figure | Value | Run |
 |---|---|---|
 | size (µm) | 300.8 × 624.5 | `make gds` |
-| core_lock_typical, tt (kHz) | 100.007 (95 to 105) | `signoff run signoff/core.toml` in the same `.ci/run` |
-| core.area_um2 | 191,839 | same |
-| core.wiring_fF | 5,461 | same |
-| devices placed | 300, of which 30 dummies | `make gds` |
+| core_lock_typical, tt (kHz) | 100.035 (95 to 105) | `signoff run signoff/core.toml` in the `.ci/run` of commit 988b7df |
+| core.area_um2 | 187,830 | same |
+| core.wiring_fF | 5,368 | same |
+| devices placed | 305, of which 30 dummies | `make gds` |
 | wiring on SW, IC (fF) | 20.0, 17.0 | `signoff extract` |
 | on V_H, V_REF, VCTL (fF) | 59.1, 65.2, 145.2 | `signoff extract` |
 | on the ring nodes a1, a2, a3 (fF) | 3.83, 2.38, 2.04 (14.3, 11.1, 13.9 before the group) | `signoff extract` |
 | on CKV, the csw driver nets, PH_CHG, PH_SHR, PH_DIS (fF) | 2.91, 27.9 in all (113 before the group), 5.4, 4.6, 3.7 | `signoff extract` |
-| VCO top at VCTL = VDD − 0.3 V, tt, ss_cold, ff_hot (kHz) | 2339, 703, 4331 | `vco_top` on the extraction, `make blocks` in the `.ci/run` of commit e067678 |
-| the same against the 400 kHz of a 100 kHz lock | 5.85, 1.76, 10.8 | `vco_top` |
+| VCO top at VCTL = VDD − 0.3 V, tt, ss_cold, ff_hot (kHz) | 2328, 698, 4310 | `vco_top` on the extraction, `make blocks` in the `.ci/run` of commit 988b7df |
+| the same against the 400 kHz of a 100 kHz lock | 5.82, 1.74, 10.8 | `vco_top` |
 | VCO top at sf, fs (kHz) | 510 (1.28 times), 3756 (9.39 times) | `vco_top` through `signoff sim` on crossings/eldtick.toml, commit e067678 |
 
 DRC (the kit's KLayout deck and Magic's rules), LVS and PEX pass in `signoff run

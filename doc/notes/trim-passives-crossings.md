@@ -33,8 +33,8 @@ codes (`code_response` 0.990 to 0.993 in the extracted searches).
 | res_high_po at w = 1.41 µm | −1.39 % | +0.83 % | +0.63 % / −0.61 % | 70.4 / 53.6 / 86.8 |
 
 The third column is the reach beyond 100 kHz at the end of the ladder at the two
-process corners, the room left for a mismatch part; a 3σ part needs about 1.8 %
-(doc/model-checks.md, σ = 0.613 %). The R_M row is arithmetic on the extracted
+process corners, the room left for a mismatch part; a 3σ part needs about 1.1 %
+(doc/model-checks.md, σ = 0.376 %). The R_M row is arithmetic on the extracted
 figures: both crossings scale by the same 1/R_M.
 
 ## Result
