@@ -176,7 +176,9 @@ of the machine (`cpu_s_per_ms`); about 110 timepoints fall at each CKV edge
 with an empty HOME and gdstk uninstalled beforehand and nothing else running, took
 68.3 minutes on 8 cores (469 CPU-minutes): the rows of `signoff run` took 62 minutes,
 with the model, loop and spread benches, the sequencer bench and the flow among them,
-and the three planted faults were then caught in 348 s. The `.ci/run` of commit
+and the three planted faults were then caught in 348 s. The `.ci/run` of commit 32c38e4,
+which changed only documents, gave every row the same figure in 70.4 minutes (486
+CPU-minutes). The `.ci/run` of commit
 e067678, before the model, took 67.8 minutes (475 CPU-minutes) and that of commit
 083b57e 74.1 minutes, so the time moves by several minutes with the machine.
 
