@@ -18,6 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from eldtick.bench import FIGURE  # noqa: E402
 from eldtick.benches import DEFAULT_CODE, T_RAMP, VECTORS  # noqa: E402
 from eldtick.measure import cycle_frequencies, read_wrdata, rising_edges  # noqa: E402
 
@@ -31,7 +32,6 @@ PLOT_NAMES = ("temperature.png", "supply.png", "startup.png", "step.png")
 NOT_IN_RUN = "not in this run"
 
 UNITS = {"uW": "µW", "ppm/C": "ppm/°C", "deg": "degrees"}
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 BLOCKS = {
@@ -81,7 +81,10 @@ class Run:
     def extracted(self):
         """True when signoff gave the benches a core that Magic extracted from the layout."""
         path = self.folder / "netlists" / "core.spice"
-        return path.exists() and "extracted" in path.read_text(errors="replace").split("\n", 1)[0].lower()
+        if not path.exists():
+            return False
+        with open(path, errors="replace") as stream:
+            return "extracted" in stream.readline().lower()
 
     def report(self):
         path = self.folder / "report.json"

@@ -10,8 +10,8 @@ HD_SPICE = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sk
 
 XHIGH = "sky130_fd_pr__res_xhigh_po"
 XHIGH_TC2 = 2.7e-6
-# the kit's drawn widths of res_xhigh_po
-XHIGH_WIDTHS = ("0p35", "0p69", "1p41", "2p85", "5p73")
+# the kit's drawn widths of res_high_po and res_xhigh_po, and their cell suffixes
+POLY_RES_WIDTHS = {"0.35": "0p35", "0.69": "0p69", "1.41": "1p41", "2.85": "2p85", "5.73": "5p73"}
 
 
 def logical_lines(text):
@@ -99,8 +99,8 @@ def xhigh_restore(text, top_lines):
     # The kit's combined models draw the cell of each width that Magic extracts
     # (_0p35, _1p41, ...) as a wrapper around the plain resistor, instance x0.
     paths = device_paths(text, top_lines, XHIGH)
-    for width in XHIGH_WIDTHS:
-        paths += [f"{path}.x0" for path in device_paths(text, top_lines, f"{XHIGH}_{width}")]
+    for suffix in POLY_RES_WIDTHS.values():
+        paths += [f"{path}.x0" for path in device_paths(text, top_lines, f"{XHIGH}_{suffix}")]
     if not paths:
         raise ValueError("no res_xhigh_po below the bench's instances")
     circuit = [

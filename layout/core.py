@@ -114,8 +114,9 @@ def generator_call(key):
     if kind(model) == "mos":
         return model, f"w {key[1]} l {key[2]} nf 1 guard 1 topc 0 botc 1 viagt 100"
     if kind(model) == "res":
-        width = "_" + key[3].replace(".", "p").ljust(4, "0")
-        return model + width, f"l {key[1]} nx 1 guard 1 viagt 100" + (" n_guard 1" if key[2] == "nwell" else "")
+        if key[3] not in netlist.POLY_RES_WIDTHS:
+            raise SystemExit(f"{model} w={key[3]}: the kit draws only w = {', '.join(netlist.POLY_RES_WIDTHS)}")
+        return f"{model}_{netlist.POLY_RES_WIDTHS[key[3]]}", f"l {key[1]} nx 1 guard 1 viagt 100" + (" n_guard 1" if key[2] == "nwell" else "")
     # A top-plate contact over 10 % of the plate keeps its fringe to the bottom plate
     # near 8 fF; a full contact gives 54 fF on C_SW.
     return model, f"w {key[1]} l {key[2]} ccov 10"
