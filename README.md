@@ -435,9 +435,9 @@ sky130A PDK under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME (/opt/orfs/f
 unset), and Python 3.11 with pip. The Python packages it imports (numpy, pytest and
 gdstk) are listed in requirements.txt, and every make target that builds installs them
 first through `make deps`, so a new machine needs no step of its own. The layout plot
-needs the klayout module of $PYTHON_EXE. From a clean clone of commit e067678, in a new
+needs the klayout module of $PYTHON_EXE. From a clean clone of commit c8109e5, in a new
 `python3 -m venv` with an empty HOME, `make lock` installed them, drew the core and
-locked at 100.007 kHz and 0.815 µW at tt in 22 minutes, beside other runs; `make check` is what CI runs,
+locked at 100.035 kHz and 0.783 µW at tt in 12 minutes, with nothing else running; `make check` is what CI runs,
 and its `.ci/run` on a clean clone with gdstk removed first passed (Results).
 Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on the open list in `signoff/pending`.
