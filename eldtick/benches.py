@@ -108,6 +108,11 @@ def rref():
     show("step_max_pct", steps.max())
     show("step_min_pct", steps.min())
     show("step_code63_pct", steps[-1])
+
+    # the specification's trim: steps of the mid-code value, and the half-span
+    middle = (ohms[0] + ohms[-1]) / 2
+    show("step_of_mid_pct", (-np.diff(ohms)).max() / middle * 100)
+    show("half_span_pct", (ohms[0] - ohms[-1]) / (ohms[0] + ohms[-1]) * 100)
     show("tc_ppm", box_tc_ppm(TC_TEMPS, over_temp))
 
     # Spare range: how far each end of the ladder lies beyond the R that gives
