@@ -3,8 +3,9 @@ Eldtick rref DC bench: R(code) and its temperature coefficient
 
 * TOP held at V_REF; R = V/I is steadier than a current drive on the xhigh body
 vtop top 0 0.4
+vsup vdd 0 {vdd}
 .include spice/rref.spice
-xdut top 0 trim0 trim1 trim2 trim3 trim4 trim5 rref
+xdut vdd 0 top trim0 trim1 trim2 trim3 trim4 trim5 rref
 
 * static TRIM pins through 10k
 vt0 tq0 0 {vdd*(floor(code/1)-2*floor(code/2))}

@@ -1,10 +1,11 @@
 Eldtick R_REF at the default code 38
 .include spice/rref.spice
 
-xdut top 0 trim0 trim1 trim2 trim3 trim4 trim5 rref
+xdut vdd 0 top trim0 trim1 trim2 trim3 trim4 trim5 rref
 
 * TOP held at V_REF, as in the rref bench
 vtop top 0 0.4
+vsup vdd 0 {vdd}
 
 * code 38 (bits 1, 2 and 5 set) through 10k
 vt0 tq0 0 0

@@ -1,51 +1,51 @@
 Eldtick trim switches: box TC share of F from their on-resistance
 .include spice/rref.spice
 
-* Each code runs the ladder twice, once with its nfet switches and once with the
-* switches as ideal shorts (rref_ideal below). The difference of the two box TCs of
-* 1/R is the switches' share. res_xhigh_po is left flat (no brbody alter) in both, so
-* the resistor TC cancels in the difference.
+* Each code runs the ladder twice, once with its nfet switches and their series copies
+* and once with ideal shorts in their place (rref_ideal below). The difference of the
+* two box TCs of 1/R is the switches' share. res_xhigh_po is left flat (no brbody
+* alter) in both, so the resistor TC cancels in the difference.
 
 vsup vdd 0 {vdd}
 
 * each ladder's TOP held at V_REF by its own source, so the switches sit at their
 * working voltages and the source's current reads R
 vt00 t00 0 0.4
-x00 t00 0 0 0 0 0 0 0 rref
+x00 vdd 0 t00 0 0 0 0 0 0 rref
 vt00i t00i 0 0.4
-x00i t00i 0 0 0 0 0 0 0 rref_ideal
+x00i vdd 0 t00i 0 0 0 0 0 0 rref_ideal
 * code 38 = 100110
 vt38 t38 0 0.4
-x38 t38 0 0 vdd vdd 0 0 vdd rref
+x38 vdd 0 t38 0 vdd vdd 0 0 vdd rref
 vt38i t38i 0 0.4
-x38i t38i 0 0 vdd vdd 0 0 vdd rref_ideal
+x38i vdd 0 t38i 0 vdd vdd 0 0 vdd rref_ideal
 vt63 t63 0 0.4
-x63 t63 0 vdd vdd vdd vdd vdd vdd rref
+x63 vdd 0 t63 vdd vdd vdd vdd vdd vdd rref
 vt63i t63i 0 0.4
-x63i t63i 0 vdd vdd vdd vdd vdd vdd rref_ideal
+x63i vdd 0 t63i vdd vdd vdd vdd vdd vdd rref_ideal
 
 * ladder with ideal switches, section lengths as in the rref block, one stripe each
 * Keep in step with the rref block's sections.
-.subckt rref_ideal TOP VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-xrfx TOP f1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=367.5
-xrfh f1 s5 VSS sky130_fd_pr__res_high_po w=0.35 l=2572
-xr5x s5 s5m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=124.5
-xr5h s5m s4 VSS sky130_fd_pr__res_high_po w=0.35 l=870.5
+.subckt rref_ideal VDD VSS TOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+xrfx TOP f1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=367.03
+xrfh f1 s5 VSS sky130_fd_pr__res_high_po w=0.35 l=2568.8
+xr5x s5 s5m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=124.75
+xr5h s5m s4 VSS sky130_fd_pr__res_high_po w=0.35 l=872.7
 s5 s5 s4 TRIM5 VSS swid
-xr4x s4 s4m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=62.24
-xr4h s4m s3 VSS sky130_fd_pr__res_high_po w=0.35 l=434.8
+xr4x s4 s4m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=62.38
+xr4h s4m s3 VSS sky130_fd_pr__res_high_po w=0.35 l=435.8
 s4 s4 s3 TRIM4 VSS swid
-xr3x s3 s3m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=31.1
-xr3h s3m s2 VSS sky130_fd_pr__res_high_po w=0.35 l=216.9
+xr3x s3 s3m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=31.17
+xr3h s3m s2 VSS sky130_fd_pr__res_high_po w=0.35 l=217.4
 s3 s3 s2 TRIM3 VSS swid
-xr2x s2 s2m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=15.53
-xr2h s2m s1 VSS sky130_fd_pr__res_high_po w=0.35 l=108
+xr2x s2 s2m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=15.56
+xr2h s2m s1 VSS sky130_fd_pr__res_high_po w=0.35 l=108.23
 s2 s2 s1 TRIM2 VSS swid
-xr1x s1 s1m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=7.753
-xr1h s1m s0 VSS sky130_fd_pr__res_high_po w=0.35 l=53.52
+xr1x s1 s1m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=7.77
+xr1h s1m s0 VSS sky130_fd_pr__res_high_po w=0.35 l=53.61
 s1 s1 s0 TRIM1 VSS swid
-xr0x s0 s0m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=3.862
-xr0h s0m VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26.28
+xr0x s0 s0m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=3.87
+xr0h s0m VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26.31
 s0 s0 VSS TRIM0 VSS swid
 .model swid sw vt=0.5 vh=0 ron=1m roff=1e15
 .ends rref_ideal

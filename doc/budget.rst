@@ -25,19 +25,19 @@ of F, so the offset's σ is σ(V_os)/V_REF.
      - Block figure (schematic)
    * - R_REF pair
      - 72
-     - 40.9 / 56.9 / 63.3 [1]_
+     - 39.9 / 57.1 / 62.3 [1]_
      -
      - 0.1
      - 0.052 [5]_
      - box TC of R at code 38, ``rref``
    * - trim switch on-resistance
      - 10
-     - 1.65 / 1.78 / 1.57 at code 38, 4.23 / 4.61 / 4.05 at code 63 [4]_
+     - −0.01 / 0.31 / −0.27 at code 38, 0.70 / 1.12 / 0.44 at code 63 [4]_
      -
      -
      -
-     - on-resistance is 530 / 580 / 520 ppm of R_REF at code 38 and
-       1310 / 1420 / 1290 ppm at code 63, ``trimsw``
+     - the six switches and their series copies are 1040 / 1120 / 1120 ppm of
+       R_REF at code 38 and 1300 / 1400 / 1390 ppm at code 63, ``trimsw``
    * - C_SW parasitics
      - 5
      - 1.51 / 1.21 / 2.04 [2]_
@@ -83,7 +83,7 @@ of F, so the offset's σ is σ(V_os)/V_REF.
      - ``vco`` push_per_v
    * - **total**
      - **113 (row 150)**
-     - **47 / 62 / 70, linear sum, trim switches at code 38**
+     - **44 / 61 / 67, linear sum of magnitudes, trim switches at code 38**
      - **0.26 (row 1.0)**
      - **0.58 (row 2.0)**
      - **0.52 RSS**
@@ -94,8 +94,8 @@ of F, so the offset's σ is σ(V_os)/V_REF.
    the offset and IC/IR from ``amp`` and ``mirror``, C_SW', δ and leakage from ``window``.
 .. [3] ``make mismatch`` on commit e067678, 30 fixed seeds at tt, figures in
    build/mismatch.txt.
-.. [4] The ``trimsw`` bench through ``signoff sim`` at tt, ss_cold and ff_hot. Code 0 adds
-   −0.15 / −0.11 / −0.09.
+.. [4] The ``trimsw`` bench through ``signoff sim`` at tt, ss_cold and ff_hot. At code 0
+   the share is −0.85 / −0.57 / −1.05.
 .. [5] The rref_code38 bench of ``make mismatch`` with the xhigh sections at w = 1.41 µm,
    30 fixed seeds at tt (doc/notes/rref-xhigh-mismatch.md); 0.170 % at w = 0.35 µm in [3]_.
 
@@ -109,10 +109,10 @@ charge, so leakage plays no part in it. In the loop IC comes from a current sour
 charge reaches C_SW all the same and the settled figure is the one that sets F.
 
 The trim switches' share is the difference between the ladder's box TC with its nfet
-switches and with the switched sections shorted ideally. res_xhigh_po is left flat in both
+switches and their series copies and with both shorted ideally. res_xhigh_po is left flat in both
 runs, so the resistor TC cancels in the difference. The share grows with the number of
 switches on and peaks at code 63. Leakage is read with the charge switch on, the others
-off, and IC and V_H held at V_REF. The measured terms leave 79 ppm/°C of the 150 row at
+off, and IC and V_H held at V_REF. The measured terms leave 83 ppm/°C of the 150 row at
 the worst corner.
 
 The OTA's random offset is still the largest mismatch term, now within its share. The
@@ -131,11 +131,13 @@ cap_mim_m3_1 varies its area capacitance by 0.47 %·µm over √(w·l), so C_SW'
 is the smallest term.
 
 The trim adds up to ±0.53 % after trim, half the local step at the top codes
-(1.04 % at code 63 in ``rref``). The ladder is R_REF = R_M·(1.25 − 0.00794·c) with
-R_M = 4.137 MΩ. The wiring on SW and IC (37 fF on the extraction) charges with C_SW, so
+(1.06 % at code 63 in ``rref``). The ladder is R_REF = R_M·(1.2505 − 0.007952·c) with
+R_M = 4.140 MΩ, ±25.05 % in steps of 0.794 to 0.797 % of R_M at every corner, because
+each section ends in an always-on copy of its trim switch
+(doc/notes/rref-trim-carry-steps.md). The wiring on SW and IC (37 fF on the extraction) charges with C_SW, so
 C_SW is drawn 2.1 % smaller and code 38 locks near 100 kHz at tt on the extraction
 (doc/notes/csw-extracted-wiring.md). The ideal F = 1/(2·R_REF·C_SW) with the plate alone
-therefore points at lower codes than the loop needs: 30.7 (tt), 56.4 (ss_cold) and
+therefore points at lower codes than the loop needs: 32.7 (tt), 58.0 (ss_cold) and
 below 0 (ff_hot) in ``rref``, against 38, 61 and 4 found by the ``trim`` bench on the
 extraction in the ``.ci/run`` of commit e067678. The measured codes leave 2 codes at the
 top at ss_cold and 4 at the bottom at ff_hot.

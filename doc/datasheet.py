@@ -36,6 +36,7 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "
 
 BLOCKS = {
     "mirror": "mirror (I_REF and its copies)",
+    "rref": "R_REF trim switch gates",
     "csw": "switch drivers",
     "amp": "OTA output branch",
     "vco": "VCO",
@@ -43,7 +44,7 @@ BLOCKS = {
     "clk": "CLK buffer",
 }
 # The power bench takes these from a schematic run beside an extracted one.
-CORE_BLOCKS = ("mirror", "csw", "amp", "vco")
+CORE_BLOCKS = ("mirror", "rref", "csw", "amp", "vco")
 
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 

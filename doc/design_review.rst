@@ -402,3 +402,24 @@ Drawn core, second review
        (doc/notes/ci-loop-bench-time.md)
      - ``.ci/run`` of commits e067678 and 083b57e on a clean clone (67.8 and
        74.1 minutes, within the 75 aimed at)
+
+Trim ladder
+-----------
+
+This case came from our own runs after the reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - –
+     - A set trim bit left its switch's 620 Ω in series, so carries stepped up to
+       0.87 % of the mid-code value and the span reached only ±24.94 %.
+     - trim misses its limits
+     - an always-on switch copy ending each section
+     - ``trim_step``, ``trim_span``

@@ -32,7 +32,7 @@ VCO_SETTLE = 3e-6
 # V_REF of the DC and transient runs of one sample, relative. Another mismatch draw
 # moves it by percent (the pin sink's mirror), the switching by under 0.05 %.
 VREF_MATCH = 1e-3
-LADDER = 1.25 - 0.00794 * DEFAULT_CODE
+LADDER = 1.2505 - 0.007952 * DEFAULT_CODE
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 VECTORS = ["v(xdut.vh)", "v(xdut.vref)", "v(ckv)"]
 OTA_STEP = 5e-3            # V_H either side of V_REF for the OTA's DC points

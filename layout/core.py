@@ -767,7 +767,7 @@ def plan(devices):
     rows.append([name for stack in stacks[4:] for name in stack])
     rows.append(big + ["xamp.xm1", "xamp.xm2"])
 
-    # rref: trim switches under the grounded end, then the stripes in chain order
+    # rref: each trim switch beside its series copy, then the stripes in chain order
     rref = block("xrref")
     chain = [name for name in rref if kind(devices[name][0]) == "res"]
     rows.append([name for name in rref if name not in chain][::-1])
@@ -807,7 +807,7 @@ def plan(devices):
 
 DUMMIES = {
     "dummy_unit": ("sky130_fd_pr__pfet_01v8_lvt", ["VDD"] * 4, {"w": "5.8", "l": "20"}),
-    "dummy_res_high": ("sky130_fd_pr__res_high_po", ["VSS"] * 3, {"l": "84.8"}),
+    "dummy_res_high": ("sky130_fd_pr__res_high_po", ["VSS"] * 3, {"l": "84.69"}),
 }
 
 

@@ -13,7 +13,7 @@ module eldtick_model;
   real c_sw;          // C_SW' with its switch and wiring (F)
   real delta;         // peak offset from the switches' charge (V)
   real alpha;         // share ratio C_SW'/(C_SW' + C_H')
-  real r_m;           // ladder scale, R_REF = r_m*(1.25 - 0.00794*code) at 27 C
+  real r_m;           // ladder scale, R_REF = r_m*(1.2505 - 0.007952*code) at 27 C
   real tc1, tc2;      // R_REF temperature coefficients (/C, /C^2)
   real v_os;          // OTA input offset (V)
   real g_m;           // OTA transconductance (S)
@@ -30,7 +30,7 @@ module eldtick_model;
   // ladder, rref block
   function automatic real r_ref(input real celsius, input int trim);
     real dt = celsius - ROOM;
-    return r_m * (1.25 - 0.00794 * trim) * (1.0 + tc1 * dt + tc2 * dt * dt);
+    return r_m * (1.2505 - 0.007952 * trim) * (1.0 + tc1 * dt + tc2 * dt * dt);
   endfunction
 
   function automatic real v_ref();

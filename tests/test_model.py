@@ -23,8 +23,8 @@ def run_model(tmp_path, *plusargs):
 
 def test_lock_matches_closed_form(tmp_path):
     figures, _ = run_model(tmp_path)
-    # F = IC/(2 C_SW' (V_REF + V_os - delta)) with V_REF = 100 nA * 4.137 Mohm * (1.25 - 0.00794*38)
-    v_ref = 1e-7 * 4.137e6 * (1.25 - 0.00794 * 38)
+    # F = IC/(2 C_SW' (V_REF + V_os - delta)) with V_REF = 100 nA * 4.137 Mohm * (1.2505 - 0.007952*38)
+    v_ref = 1e-7 * 4.137e6 * (1.2505 - 0.007952 * 38)
     assert figures["closed_form_hz"] == pytest.approx(1e-7 / (2 * 1.245e-12 * v_ref), rel=1e-6)
     assert figures["freq_hz"] == pytest.approx(figures["closed_form_hz"], rel=1e-6)
     assert figures["lock_cycles"] > 0

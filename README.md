@@ -40,7 +40,7 @@ at ss_cold and 6 mV below at ff_hot (`stall` in the `.ci/run` of commit 988b7df)
 | VDD | supply | 1.62 to 1.98 V, shared with the digital baseband |
 | VSS | ground | |
 | IREF | input | 100 nA drawn out of the pin by the SoC's reference sink; the pin stays at or above 0.15 V at ss_cold (0.45 V in the mirror bench) |
-| TRIM[5:0] | input, static | R_REF trim code, R_REF = R_M·(1.25 − 0.00794·code); a higher code gives a higher frequency; default 38 |
+| TRIM[5:0] | input, static | R_REF trim code, R_REF = R_M·(1.2505 − 0.007952·code), so ±25.05 % in steps of at most 0.797 % of R_M; a higher code gives a higher frequency; default 38 |
 | RST_N | input | active-low reset from the SoC's power-on reset; low while VDD ramps and for at least 0.3 ms after VDD is in range |
 | CLK | output | 100 kHz, 50 % duty, low in reset; drives one sky130_fd_sc_hd clock-buffer input and 50 fF |
 
@@ -193,7 +193,7 @@ per CLK cycle, and model/model_tb.sv runs it in Icarus:
 | charge | V_pk = IC·(T/2)/C_SW' + δ |
 | share | V_H ← V_H + α·(V_pk − V_H), α = C_SW'/(C_SW' + C_H') |
 | OTA | VCTL ← VCTL + G_m·(V_H − V_REF − V_os)·T/C_OUT |
-| reference | V_REF = I_REF·R_M·(1.25 − 0.00794·code)·(1 + tc1·ΔT + tc2·ΔT²) |
+| reference | V_REF = I_REF·R_M·(1.2505 − 0.007952·code)·(1 + tc1·ΔT + tc2·ΔT²) |
 | lock | F = IC/(2·C_SW'·(V_REF + V_os − δ)) |
 | loop gain | g = (G_m·T/C_OUT)·(V_pk − δ)·K_F, L(z) = g·α·z/((z − 1)(z − 1 + α)) |
 
@@ -321,7 +321,7 @@ The core is drawn whole by one gdstk script, `layout/core.py` (`make gds`, writt
 build/gds/core.gds). It reads the five block files, asks Magic's sky130 generators for
 one cell of each device size, and places the devices in 24 rows. From the bottom they
 are the VCO group, the VCO's bias, C_OUT in nine units with the VCO's caps, the amp
-(its sink and fold-bias stacks in two rows of their own), the R_REF trim switches and stripes, the csw drivers, the csw switches beside
+(its sink and fold-bias stacks in two rows of their own), the R_REF trim switches (each beside its always-on series copy) and stripes, the csw drivers, the csw switches beside
 C_SW and C_H, the mirror's reset steering and cascodes, the bias resistor, the mirror's
 taps, and the three main legs. Each row of the main legs is ABC CBA, and a ring of
 shorted dummies surrounds the array. R_REF's stripes run in chain order with two
