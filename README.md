@@ -48,7 +48,7 @@ at ss_cold and 6 mV below at ff_hot (`stall` in the `.ci/run` of commit 988b7df)
 
 Every row is judged on the extracted core: the layout key of signoff/eldtick.toml hands
 each bench the flat netlist that signoff extracts from the drawn core. The extracted
-column is the `signoff run` in the `.ci/run` of commit 988b7df on a clean clone, which
+column is the `signoff run` in the `.ci/run` of commit 755d4d3 on a clean clone, which
 ended in SIGNOFF PASS for both configurations (the stretch row power_budget is reported
 as missed and listed in signoff/pending). The logic and flow rows use no netlist of the
 core beyond its pins, and their figures are from the same run. The schematic column is
@@ -63,59 +63,70 @@ the pin current times R(code).
 
 | Row | Limit | Corner | Schematic | Extracted | State |
 |---|---|---|---|---|---|
-| lock_typical (kHz, code 38) | 95 to 105 | tt | 101.27 | 100.035 | met |
-| trimmed_frequency (%, 27 °C, 1.8 V) | ≤ 1 | tt | 0.378 (code 36) | 0.035 (code 38) | met |
-| | | ss_cold | 0.441 (code 60) | 0.309 (code 61) | met |
-| | | ff_hot | 0.132 (code 1) | 0.180 (code 4) | met |
-| iref_rejection (%) | ≤ 0.5 | tt | 0.024 | 0.034 | met |
+| lock_typical (kHz, code 38) | 95 to 105 | tt | 101.27 | 100.04 | met |
+| trimmed_frequency (%, 27 °C, 1.8 V) | ≤ 1 | tt | 0.378 (code 36) | 0.040 (code 38) | met |
+| | | ss_cold | 0.441 (code 60) | 0.211 (code 61) | met |
+| | | ff_hot | 0.132 (code 1) | 0.097 (code 4) | met |
+| iref_rejection (%) | ≤ 0.5 | tt | 0.024 | 0.033 | met |
 | | | ss_cold | 0.025 | 0.029 | met |
-| | | ff_hot | 0.033 | 0.040 | met |
-| line_sensitivity (%/V) | ≤ 1 | tt | 0.079 | 0.041 | met |
-| | | ss_cold | 0.117 | 0.010 | met |
-| | | ff_hot | 0.051 | 0.081 | met |
-| tc_box (ppm/°C, trimmed code) | ≤ 150 | tt | 41.4 | 39.8 | met |
-| | | ss_cold | 61.8 | 58.7 | met |
-| | | ff_hot | 61.3 | 61.8 | met |
-| tc_box_stretch (ppm/°C) | ≤ 60 | tt | 41.4 | 39.8 | stretch, met |
-| supply_square (%) | ≤ 0.2 | tt | 0.043 | 0.013 | met |
-| | | ss_cold | 0.036 | 0.062 | met |
-| | | ff_hot | 0.023 | 0.050 | met |
+| | | ff_hot | 0.033 | 0.044 | met |
+| line_sensitivity (%/V) | ≤ 1 | tt | 0.079 | 0.012 | met |
+| | | ss_cold | 0.117 | 0.020 | met |
+| | | ff_hot | 0.051 | 0.037 | met |
+| tc_box (ppm/°C, trimmed code) | ≤ 150 | tt | 41.4 | 40.8 | met |
+| | | ss_cold | 61.8 | 58.5 | met |
+| | | ff_hot | 61.3 | 63.2 | met |
+| tc_box_stretch (ppm/°C) | ≤ 60 | tt | 41.4 | 40.8 | stretch, met |
+| supply_square (%) | ≤ 0.2 | tt | 0.043 | 0.015 | met |
+| | | ss_cold | 0.036 | 0.057 | met |
+| | | ff_hot | 0.023 | 0.039 | met |
 | startup (ms from the ramp) | ≤ 2 | tt | 0.414 | 0.706 | met |
 | | | ss_cold | 0.605 | 0.839 | met |
-| | | ff_hot | 0.419 | 0.614 | met |
-| power (µW) | ≤ 1.5 | tt | 0.728 | 0.783 | met |
-| power_budget (µW) | ≤ 0.76 | tt | 0.728 | 0.783 | stretch, missed (pending) |
-| step_overshoot (%) | ≤ 20 | tt | 0.091 | 0.710 | met |
-| | | ss_cold | 0.162 | 1.95 | met |
-| | | ff_hot | 0.313 | 4.37 | met |
-| untrimmed_sigma (σ/mean, 30 draws, code 38) | ≤ 0.02 | tt | – | 0.0038 | met |
+| | | ff_hot | 0.419 | 0.622 | met |
+| power (µW) | ≤ 1.5 | tt | 0.728 | 0.784 | met |
+| power_budget (µW) | ≤ 0.76 | tt | 0.728 | 0.784 | stretch, missed (pending) |
+| step_overshoot (%) | ≤ 20 | tt | 0.091 | 0.722 | met |
+| | | ss_cold | 0.162 | 2.01 | met |
+| | | ff_hot | 0.313 | 4.24 | met |
+| untrimmed_sigma (σ/mean, 30 draws, code 38) | ≤ 0.02 | tt | – | 0.0052 | met |
 | phase_margin (°, model) | ≥ 45 | tt | – | 78.6 | met |
 | | | ss_cold | – | 76.4 | met |
 | | | ff_hot | – | 77.5 | met |
 | model_agreement (%, code 38) | ≤ 0.3 | tt | – | 0.011 | met |
-| | | ss_cold | – | 0.033 | met |
-| | | ff_hot | – | 0.011 | met |
+| | | ss_cold | – | 0.032 | met |
+| | | ff_hot | – | 0.009 | met |
 | logic_bench (failures) | 0 | none | – | 0 | met |
 | logic_reset (unknown outputs) | 0 | none | – | 0 | met |
 | flow_slack (ns, slow and fast, 5 % derate) | ≥ 0 | its own | – | 0.2345 (hold, fast) | met |
 | flow_violations (routing, antenna) | 0 | its own | – | 0 | met |
+| trim_step (% of (R(0) + R(63))/2, own row) | ≤ 0.8 | tt | 0.797 | – | met |
+| | | ss_cold | 0.797 | – | met |
+| | | ff_hot | 0.797 | – | met |
+| trim_span (%, (R(0) − R(63))/(R(0) + R(63)), own row) | ≥ 25 | tt | 25.05 | – | met |
+| | | ss_cold | 25.05 | – | met |
+| | | ff_hot | 25.04 | – | met |
 
 Moves of more than 0.2 % of F or 10 ppm/°C, and their causes:
 
-- lock_typical, −1.22 %. SW and IC carry 20.0 and 17.0 fF of wiring, which charge with
+- lock_typical, −1.21 %. SW and IC carry 20.0 and 17.0 fF of wiring, which charge with
   C_SW and add 3.0 % to it; C_SW is drawn 2.1 % smaller for them
   (doc/notes/csw-extracted-wiring.md). The current block files on the schematic lock at
   103.36 kHz at tt (`signoff sim signoff/eldtick.toml lock --corner tt --schematic` on
   commit 988b7df), so schematic to extraction is −3.2 %, of which the SW and IC wiring
   are about 2.9 %; the other 0.3 % has not been traced to a net.
-- trimmed_frequency at tt, 0.34 % of F. The residue is where the lock falls on the code
-  grid, whose steps are 0.63 to 1.05 %; the extracted tt lock at code 38 lands 0.035 %
-  from 100 kHz.
+- trimmed_frequency at tt and ss_cold, 0.34 and 0.23 % of F. The residue is where the
+  lock falls on the code grid, whose steps are 0.64 to 1.06 % of the local value; the
+  extracted tt lock at code 38 lands 0.040 % from 100 kHz.
 
-The other moves stay within 0.2 % of F (the largest, trimmed_frequency at ss_cold, is
-0.13 %; line moves at most 0.038 % over the 0.36 V range) and 3.1 ppm/°C. Start-up and
-overshoot are not frequency figures; both grew with the changes above, and neither has
-been traced to one of them.
+The other moves stay within 0.2 % of F (line moves at most 0.035 % over the 0.36 V
+range) and 3.3 ppm/°C. Start-up and overshoot are not frequency figures; both grew with
+the changes above, and neither has been traced to one of them.
+
+trim_step and trim_span are our own rows, not locked ones. They hold the trim to the
+specification's wording on the rref block file, at each corner, in the same run; the
+extraction adds no resistance to the ladder. untrimmed_sigma read 0.0038 in the
+`.ci/run` of commit 988b7df, before each trim switch got its series copy, and 0.0052
+now, at the budget's root sum of 0.52 %; the move has not been traced.
 
 The tc bench trims with the code that R(code) predicts from one lock at 27 °C, and in
 this run it chose the trim bench's codes. Every run prints its pull-in, the first CLK
@@ -142,7 +153,7 @@ device group (doc/notes/power-extracted-wiring.md).
 | its CKV (kHz), CLK duty (%), shortest pulse (µs) | 394.9, 50.0, 5.06 | 399.7, 50.0, 5.00 | 400.4, 50.0, 4.99 | `counter` |
 | OTA output sign faults, V_H from VSS to VDD | 0 | 0 | 0 | `amp` |
 | VCO monotonicity faults | 0 | 0 | 0 | `vco` |
-| VCO top at VCTL = VDD − 0.3 V, extracted (kHz), against 400 kHz | 2328, 5.82 | 698, 1.74 | 4310, 10.8 | `vco_top` |
+| VCO top at VCTL = VDD − 0.3 V, extracted (kHz), against 400 kHz | 2330, 5.82 | 698, 1.75 | 4312, 10.8 | `vco_top` |
 
 These are from `make blocks` in the same `.ci/run`. The stall start takes V_H to
 VDD − 0.5 V and VCTL to VSS with RST_N high, and its bound integrates C_OUT/I over the
@@ -154,8 +165,9 @@ benches run on the block files, with no wiring:
 | mirror | IREF pin (V) | 0.744 | 0.449 | 1.053 |
 | mirror | IC/IR change from 0.1 to 0.65 V (%) | 0.005 | 0.004 | 0.006 |
 | mirror | IC compliance, 1 % of IC (V) | 1.197 | 0.959 | 1.444 |
-| rref | R at code 0 / 38 / 63 (MΩ) | 5.17 / 3.93 / 3.11 | 5.78 / 4.38 / 3.47 | 4.56 / 3.46 / 2.74 |
-| rref | box TC of R at code 38 (ppm/°C) | 38.9 | 58.0 | 61.4 |
+| rref | R at code 0 / 38 / 63 (MΩ) | 5.18 / 3.93 / 3.10 | 5.78 / 4.38 / 3.46 | 4.57 / 3.46 / 2.74 |
+| rref | largest step, % of (R(0) + R(63))/2 / half-span (%) | 0.797 / 25.05 | 0.797 / 25.05 | 0.797 / 25.04 |
+| rref | box TC of R at code 38 (ppm/°C) | 39.9 | 57.1 | 62.3 |
 | csw | V_H against IC·t/C_SW | 0.993 | 0.994 | 0.993 |
 | amp | DC gain (dB) / Gm (nS) | 67.0 / 75.0 | 66.3 / 80.3 | 67.4 / 69.1 |
 | amp | offset at 0.4 V (mV) | 0.009 | 0.093 | −0.066 |
@@ -176,11 +188,14 @@ of the machine (`cpu_s_per_ms`); about 110 timepoints fall at each CKV edge
 with an empty HOME and gdstk uninstalled beforehand and nothing else running, took
 68.3 minutes on 8 cores (469 CPU-minutes): the rows of `signoff run` took 62 minutes,
 with the model, loop and spread benches, the sequencer bench and the flow among them,
-and the three planted faults were then caught in 348 s. The `.ci/run` of commit 32c38e4,
-which changed only documents, gave every row the same figure in 70.4 minutes (486
-CPU-minutes). The `.ci/run` of commit
-e067678, before the model, took 67.8 minutes (475 CPU-minutes) and that of commit
-083b57e 74.1 minutes, so the time moves by several minutes with the machine.
+and the three planted faults were then caught in 348 s. The `.ci/run` of commit 755d4d3,
+the same set-up after the trim switches got their series copies, took 122 minutes
+(784 CPU-minutes). Its loop benches cost 685 to 1510 CPU-seconds per simulated ms under
+the load of `make check`, and the stall runs at tt and ff_hot were stopped at the
+bench's 60 minutes, so `make blocks` failed while both `signoff run` configurations
+passed; the stall bench now has 90. Side by side on an idle machine, the tt lock costs
+471 CPU-seconds per simulated ms with the series copies and 438 without them, so most
+of that run's cost came from the machine's load.
 
 ### Model
 
@@ -212,17 +227,17 @@ on the way are in doc/notes/model-block-parameters.md.
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | V_REF (V) | 0.4000 | 0.4310 | 0.3627 |
-| IC (nA), C_SW' (pF), δ (mV) | 100.26, 1.250, −1.00 | 97.02, 1.400, −1.46 | 102.84, 1.107, −1.23 |
+| IC (nA), C_SW' (pF), δ (mV) | 100.15, 1.250, −0.53 | 96.88, 1.400, −0.79 | 102.86, 1.107, −1.28 |
 | α | 0.692 | 0.700 | 0.680 |
 | G_m (nS), V_os (mV), C_OUT (pF) | 76.2, 0.019, 10.27 | 69.9, 0.204, 11.53 | 78.7, −0.148, 9.09 |
-| model lock, code 38 (kHz) | 100.02 | 80.061 | 127.67 |
-| transistor lock, code 38 (kHz) | 100.04 | 80.088 | 127.65 |
-| model_agreement (%) | 0.011 | 0.033 | 0.011 |
-| K_F at lock (/V), g | 7.26, 0.216 | 8.02, 0.263 | 9.36, 0.231 |
+| model lock, code 38 (kHz) | 100.03 | 80.069 | 127.66 |
+| transistor lock, code 38 (kHz) | 100.04 | 80.095 | 127.65 |
+| model_agreement (%) | 0.011 | 0.032 | 0.009 |
+| K_F at lock (/V), g | 7.24, 0.215 | 8.04, 0.263 | 9.35, 0.231 |
 | phase_margin (°) | 78.6 | 76.4 | 77.5 |
 
 These are the `model` and `loop` benches at the three corners in the `signoff run` of
-the `.ci/run` of commit 988b7df; the transistor lock runs from
+the `.ci/run` of commit 755d4d3; the transistor lock runs from
 reset at code 38 and passes the lock test. The fault tests/faults/cout_tenth.patch draws
 C_OUT as one unit of a tenth of its area, and the `loop` bench then reads C_OUT =
 1.06 pF, g = 2.08 and a phase margin of 28.7° at tt (`signoff sim` of `loop` on a
@@ -354,17 +369,17 @@ once. C_SW and C_H sit in the row above.
 
 | Figure | Value | Run |
 |---|---|---|
-| size (µm) | 300.8 × 624.5 | `make gds` |
-| core_lock_typical, tt (kHz) | 100.035 (95 to 105) | `signoff run signoff/core.toml` in the `.ci/run` of commit 988b7df |
-| core.area_um2 | 187,830 | same |
-| core.wiring_fF | 5,368 | same |
-| devices placed | 305, of which 30 dummies | `make gds` |
+| size (µm) | 300.8 × 635.1 | `make gds` |
+| core_lock_typical, tt (kHz) | 100.04 (95 to 105) | `signoff run signoff/core.toml` in the `.ci/run` of commit 755d4d3 |
+| core.area_um2 | 191,021 | same |
+| core.wiring_fF | 5,484 | same |
+| devices placed | 311, of which 30 dummies | `make gds` |
 | wiring on SW, IC (fF) | 20.0, 17.0 | `signoff extract` |
-| on V_H, V_REF, VCTL (fF) | 59.1, 65.2, 145.2 | `signoff extract` |
+| on V_H, V_REF, VCTL (fF) | 60.5, 67.6, 145.2 | `signoff extract` |
 | on the ring nodes a1, a2, a3 (fF) | 3.83, 2.38, 2.04 (14.3, 11.1, 13.9 before the group) | `signoff extract` |
 | on CKV, the csw driver nets, PH_CHG, PH_SHR, PH_DIS (fF) | 2.91, 27.9 in all (113 before the group), 5.4, 4.6, 3.7 | `signoff extract` |
-| VCO top at VCTL = VDD − 0.3 V, tt, ss_cold, ff_hot (kHz) | 2328, 698, 4310 | `vco_top` on the extraction, `make blocks` in the `.ci/run` of commit 988b7df |
-| the same against the 400 kHz of a 100 kHz lock | 5.82, 1.74, 10.8 | `vco_top` |
+| VCO top at VCTL = VDD − 0.3 V, tt, ss_cold, ff_hot (kHz) | 2330, 698, 4312 | `vco_top` on the extraction, `make blocks` in the `.ci/run` of commit 755d4d3 |
+| the same against the 400 kHz of a 100 kHz lock | 5.82, 1.75, 10.8 | `vco_top` |
 | VCO top at sf, fs (kHz) | 510 (1.28 times), 3756 (9.39 times) | `vco_top` through `signoff sim` on crossings/eldtick.toml, commit e067678 |
 
 DRC (the kit's KLayout deck and Magic's rules), LVS and PEX pass in `signoff run
