@@ -35,12 +35,11 @@ gates. Every code now carries six on-resistances (3.7 kΩ at tt).
 
 With the copies in place each LSB's share of every section came out within 0.13 % of
 the others (a least-squares fit of R(code) to six bit weights at each corner, in a
-scratch script), so we
-lengthened each section to 0.7952 % of R_M per LSB, with 17.5 % of the change in its
-xhigh part, and shortened the fixed part to keep R(38) at tt at 3.926 MΩ. Lengths are
-now on the 0.01 µm grid that the extraction reports, so the block file and the drawn
-ladder agree. The steps then lie between 0.794 and 0.797 % at every corner.
-R = R_M·(1.2505 − 0.007952·code) with R_M = 4.140 MΩ.
+scratch script). We then lengthened each section to 0.7952 % of R_M per LSB, with
+17.5 % of the change in its xhigh part, and shortened the fixed part to keep R(38) at
+tt at 3.926 MΩ. Lengths are now on the 0.01 µm grid that the extraction reports, so the
+block file and the drawn ladder agree. The steps lie between 0.794 and 0.797 % at every
+corner, and R = R_M·(1.2505 − 0.007952·code) with R_M = 4.140 MΩ.
 
 Figures of the new ladder, from the rref and trimsw benches at tt, ss_cold and ff_hot
 on the block file:
@@ -64,6 +63,8 @@ crossing_passives_trim come from an older tree and were not run again.
 The copies sit beside their switches in the rref row, and the six new nets and VDD take
 more tracks in the channel above it, so the core grew from 300.8 × 624.5 to
 300.8 × 635.1 µm. DRC, LVS and extraction pass (`signoff run signoff/core.toml --only
-drc,lvs,pex`).
-The extracted core locks at 100.04 kHz at tt and code 38, as before
-(`signoff sim signoff/eldtick.toml lock --corner tt`, lock test passed).
+drc,lvs,pex`). The extracted core locks at 100.04 kHz at tt and code 38, against 100.035
+before (`signoff sim signoff/eldtick.toml lock --corner tt`, lock test passed), and the
+`signoff run` in the `.ci/run` of commit 755d4d3 met every binding row on the new
+extraction. Of the listed misses, power_budget reads 0.7835 µW (0.783 before) and the
+VCO top at the three corners moved by under 0.1 %; vco_top at sf was not run again.
