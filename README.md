@@ -31,7 +31,7 @@ charge, one of share and one of discharge. CLK is its lower bit, low in reset. W
 RST_N is low the OTA is cut off its output capacitor, and VCTL is precharged by a
 replica of the VCO's control path that takes the IC branch, so every release starts
 near the lock voltage: at code 38 on the extraction, 8 mV above it at tt, 38 mV below
-at ss_cold and 6 mV below at ff_hot (`stall` in the `.ci/run` of commit 988b7df).
+at ss_cold and 6 mV below at ff_hot (`stall` in the `.ci/run` of commit 1af0c8b).
 
 ## Pins
 
@@ -155,7 +155,8 @@ device group (doc/notes/power-extracted-wiring.md).
 | VCO monotonicity faults | 0 | 0 | 0 | `vco` |
 | VCO top at VCTL = VDD − 0.3 V, extracted (kHz), against 400 kHz | 2330, 5.82 | 698, 1.75 | 4312, 10.8 | `vco_top` |
 
-These are from `make blocks` in the same `.ci/run`. The stall start takes V_H to
+These are from `make blocks` in the `.ci/run` of commit 1af0c8b; the same benches in
+that of 755d4d3 gave the same figures wherever they finished. The stall start takes V_H to
 VDD − 0.5 V and VCTL to VSS with RST_N high, and its bound integrates C_OUT/I over the
 OTA's output current measured along the way from VSS to the lock VCTL. The block
 benches run on the block files, with no wiring:
