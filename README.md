@@ -196,7 +196,10 @@ the load of `make check`, and the stall runs at tt and ff_hot were stopped at th
 bench's 60 minutes, so `make blocks` failed while both `signoff run` configurations
 passed; the stall bench now has 90. Side by side on an idle machine, the tt lock costs
 471 CPU-seconds per simulated ms with the series copies and 438 without them, so most
-of that run's cost came from the machine's load.
+of that run's cost came from the machine's load. The `.ci/run` of commit 1af0c8b, in the
+same set-up with the stall bench at 90 minutes, ended with exit 0 and SIGNOFF PASS for
+both configurations in 118 minutes (799 CPU-minutes), with every row's figure equal to
+that of 755d4d3.
 
 ### Model
 
