@@ -198,7 +198,7 @@ passed; the stall bench now has 90. Side by side on an idle machine, the tt lock
 471 CPU-seconds per simulated ms with the series copies and 438 without them, so most
 of that run's cost came from the machine's load. The `.ci/run` of commit 1af0c8b, in the
 same set-up with the stall bench at 90 minutes, ended with exit 0 and SIGNOFF PASS for
-both configurations in 118 minutes (799 CPU-minutes), with every row's figure equal to
+both configurations in 118 minutes (798 CPU-minutes), with every row's figure equal to
 that of 755d4d3.
 
 ### Model
