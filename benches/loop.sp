@@ -23,13 +23,14 @@ xmr1 ng ng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr2 iref_sink ng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpin IREF iref_sink 0
 
-* static TRIM pins through 10k, code_after from t_step
-bt0 tq0 0 v = v(vdd)*(floor((time < t_step ? code : code_after)/1) - 2*floor((time < t_step ? code : code_after)/2))
-bt1 tq1 0 v = v(vdd)*(floor((time < t_step ? code : code_after)/2) - 2*floor((time < t_step ? code : code_after)/4))
-bt2 tq2 0 v = v(vdd)*(floor((time < t_step ? code : code_after)/4) - 2*floor((time < t_step ? code : code_after)/8))
-bt3 tq3 0 v = v(vdd)*(floor((time < t_step ? code : code_after)/8) - 2*floor((time < t_step ? code : code_after)/16))
-bt4 tq4 0 v = v(vdd)*(floor((time < t_step ? code : code_after)/16) - 2*floor((time < t_step ? code : code_after)/32))
-bt5 tq5 0 v = v(vdd)*(floor((time < t_step ? code : code_after)/32) - 2*floor((time < t_step ? code : code_after)/64))
+* static TRIM pins through 10k, code_after once tstep is high (from t_step)
+vstep tstep 0 pwl(0 0 {t_step} 0 {t_step+1n} 1)
+bt0 tq0 0 v = v(vdd)*(floor((v(tstep) < 0.5 ? code : code_after)/1) - 2*floor((v(tstep) < 0.5 ? code : code_after)/2))
+bt1 tq1 0 v = v(vdd)*(floor((v(tstep) < 0.5 ? code : code_after)/2) - 2*floor((v(tstep) < 0.5 ? code : code_after)/4))
+bt2 tq2 0 v = v(vdd)*(floor((v(tstep) < 0.5 ? code : code_after)/4) - 2*floor((v(tstep) < 0.5 ? code : code_after)/8))
+bt3 tq3 0 v = v(vdd)*(floor((v(tstep) < 0.5 ? code : code_after)/8) - 2*floor((v(tstep) < 0.5 ? code : code_after)/16))
+bt4 tq4 0 v = v(vdd)*(floor((v(tstep) < 0.5 ? code : code_after)/16) - 2*floor((v(tstep) < 0.5 ? code : code_after)/32))
+bt5 tq5 0 v = v(vdd)*(floor((v(tstep) < 0.5 ? code : code_after)/32) - 2*floor((v(tstep) < 0.5 ? code : code_after)/64))
 rt0 tq0 TRIM0 10k
 rt1 tq1 TRIM1 10k
 rt2 tq2 TRIM2 10k

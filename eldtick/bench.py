@@ -11,6 +11,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from eldtick import netlist
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -134,6 +136,105 @@ class Run:
                     raise RuntimeError(f"{path.name}: {match.group(1)} is {match.group(2)}")
                 values[match.group(1)] = value
         return values
+
+    def simulate_settled(self, deck_text, label, tran, t_stop, checks, probes, settled, vectors,
+                         then=None, tail=0.0):
+        """A transient in ngspice's pipe mode that ends once it has settled.
+
+        The deck's .control section sets the run up and has no analysis. The run halts at
+        each time of `checks`, writes the `probes` vectors so far, and ends at the first
+        halt where `settled(time, values)` holds, or at t_stop; then `vectors` go to
+        label.data. The log keeps every line ngspice printed. With `then`, a function of
+        the halt time giving commands, the run instead sends them at the first settled
+        halt, or at the last check, and ends `tail` later. Returns the halt time where it
+        settled or `then` ran.
+        """
+        self.count += 1
+        stem = f"{self.name}_{label}"
+        path = self.folder / f"{stem}.sp"
+        path.write_text(deck_text)
+        log_path = self.folder / f"{stem}.log"
+        partial = self.folder / f"{stem}_partial.data"
+        with open(log_path, "w") as log_file:
+            child = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, text=True,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, bufsize=1)
+            marks = iter(range(1, 1 << 30))
+
+            def send(*commands):
+                """Send commands and read up to a marker; return what ngspice printed."""
+                mark = f"@@mark{next(marks)}@@"
+                child.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
+                child.stdin.flush()
+                lines = []
+                while True:
+                    line = child.stdout.readline()
+                    if not line:
+                        raise RuntimeError(f"ngspice ended early on {path.name}")
+                    log_file.write(line)
+                    if line.strip() == mark:
+                        return lines
+                    lines.append(line.strip())
+
+            def failed(lines):
+                bad = [line for line in lines if ERRORS.search(line)]
+                if any("condition met: stop" in line for line in lines):
+                    bad = [line for line in bad
+                           if not re.fullmatch(r"(tran )?simulation interrupted", line)]
+                return bad
+
+            def halt_time():
+                send(f"wrdata {partial.name} {' '.join(probes)}")
+                table = np.loadtxt(partial, ndmin=2)
+                return table[:, 0], {name: table[:, 1 + 2 * k] for k, name in enumerate(probes)}
+
+            ended = False
+            try:
+                bad = failed(send("set noaskquit"))
+                times = iter(checks)
+                first = next(times)
+                bad = bad or failed(send(f"stop when time > {first:.9g}", tran))
+                previous, halted = -1.0, None
+                while not bad:
+                    time, values = halt_time()
+                    now = float(time[-1])
+                    if now >= t_stop * (1 - 1e-9):
+                        break
+                    if now <= previous:
+                        raise RuntimeError(f"ngspice stopped at {now:.6g} s on {path.name}")
+                    previous = now
+                    after = next((t for t in times if t > now), None)
+                    if settled(time, values) or (then is not None and after is None):
+                        halted = now
+                        if then is None:
+                            break
+                        commands = then(now)
+                        if now + tail > t_stop * (1 + 1e-9):
+                            raise ValueError(f"{path.name}: the tail after {now:.6g} s passes t_stop")
+                        bad = failed(send("delete all", *commands, f"stop when time > {now + tail:.9g}",
+                                          "resume"))
+                        break
+                    if after is None:
+                        bad = failed(send("delete all", "resume"))
+                    else:
+                        bad = failed(send("delete all", f"stop when time > {after:.9g}", "resume"))
+                bad = bad or failed(send(f"wrdata {label}.data {' '.join(vectors)}"))
+                child.stdin.write("quit\n")
+                child.stdin.close()
+                for line in child.stdout:
+                    log_file.write(line)
+                ended = True
+            finally:
+                if not ended:
+                    child.kill()
+                _, status, usage = os.wait4(child.pid, 0)
+                child.returncode = os.waitstatus_to_exitcode(status)
+                self.cpu_seconds += usage.ru_utime + usage.ru_stime
+            partial.unlink(missing_ok=True)
+        if child.returncode != 0 or bad:
+            detail = bad[0] if bad else f"exit {child.returncode}"
+            raise RuntimeError(f"ngspice failed on {path.name}: {detail}")
+        return halted
 
     def data(self, name):
         return self.folder / name

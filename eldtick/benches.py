@@ -39,6 +39,16 @@ WINDOW = 5                 # cycles averaged for a locked frequency
 LOCK_DRIFT_PCT = 0.01      # lock test: last window against the one before
 VREF_ERROR_PCT = 1.0       # V_REF after release against I_REF*R(code)
 EDGES_PER_CYCLE = 4
+# Settled stop: a run from reset ends at the first check where the lock test holds at
+# each of the last five CLK edges. Over the 43 such runs of a CI run that ran the full
+# window, this gave each locked frequency within 0.0031 % of the window's end, at 55 %
+# of the simulated time.
+SETTLED_EDGES = 5
+SETTLE_FIRST = 200e-6      # first check after release
+SETTLE_EVERY = 25e-6       # then every 2.5 cycles at 100 kHz
+SETTLED_AT = T_RELEASE + SETTLE_FIRST
+DISTURB_DELAY = 100e-9     # a square or code step starts this long after the settled check
+V_SQUARE = 0.05            # supply square, peak to peak
 PARALLEL = 3
 T_STARTUP = 1.4e-3         # startup run, from the start of the ramp
 STALL_HEADROOM = 0.5       # V_H at the IC branch's compliance, about VDD - 0.5 V
@@ -172,10 +182,16 @@ class Loop:
         return text
 
     def simulate(self, label, t_stop, code=DEFAULT_CODE, temp=None, start="reset", vdd=None,
-                 v_high=None, runaway=None, **params):
+                 v_high=None, runaway=None, settled=None, then=None, tail=0.0, **params):
         """A run from reset (the operating point with RST_N low, released after 50 ns), from
         the 10 us supply ramp with the pin table's reset ("ramp"), or from the worst state
-        with RST_N high, VCTL at VSS and V_H at v_high ("stall")."""
+        with RST_N high, VCTL at VSS and V_H at v_high ("stall").
+
+        With `settled`, the time of the first check, the run ends once settled (SETTLED_EDGES),
+        or at t_stop; with `then` as well, it sends then(halt)'s commands there, or at the
+        last check, t_stop less `tail`, and ends `tail` later."""
+        if settled is not None and runaway is not None:
+            raise ValueError("a run ends either settled or at a runaway stop, not both")
         params = {"code": code, "code_after": params.pop("code_after", code), **params}
         if vdd is not None:
             params["vdd"] = vdd
@@ -215,15 +231,28 @@ class Loop:
             armed = release + RUNAWAY_ARM
             control.append(f"stop when v(xdut.xcore.vctl) > {runaway + RUNAWAY_SPAN:.4f} when time > {armed:.6g}")
             control.append(f"stop when v(xdut.xcore.vctl) < {runaway - RUNAWAY_SPAN:.4f} when time > {armed:.6g}")
-        control += [f"tran {T_STEP:g} {t_stop:g}",
-                    f"wrdata {label}.data {' '.join(vectors)}"]
+        tran = f"tran {T_STEP:g} {t_stop:g}"
+        if settled is None:
+            control += [tran, f"wrdata {label}.data {' '.join(vectors)}"]
         deck = self.run.deck("benches/loop.sp", params, control=control, extra=extra, edit=self.template)
-        self.run.simulate(deck, label, stops=runaway is not None)
+        halted = None
+        if settled is None:
+            self.run.simulate(deck, label, stops=runaway is not None)
+        else:
+            last = t_stop - tail
+            checks = list(np.arange(settled, last, SETTLE_EVERY)) + ([last] if then else [])
+            probes = ["v(clk)", "v(xdut.ckv)"]
+            done = lambda time, values: lock_holds(
+                rising_edges(time, values["v(clk)"], supply / 2),
+                rising_edges(time, values["v(xdut.ckv)"], supply / 2), release)
+            halted = self.run.simulate_settled(deck, label, tran, t_stop, checks, probes, done, vectors,
+                                               then=then, tail=tail)
         time, values = read_wrdata(self.run.data(f"{label}.data"))
         trace = Trace(label, time, {name: values[1 + 2 * k] for k, name in enumerate(vectors)},
                       supply, release, self.r_ref(code, temp), self.r_ref(params["code_after"], temp),
                       float(params.get("t_step", 1)))
         trace.ran_away = runaway is not None and time[-1] < t_stop * 0.999
+        trace.halted = halted
         self.traces.append(trace)
         return trace
 
@@ -234,7 +263,7 @@ class Loop:
             return [future.result() for future in futures]
 
     def locked(self, label, **kwargs):
-        trace = self.simulate(label, LOCK_STOP, **kwargs)
+        trace = self.simulate(label, LOCK_STOP, settled=SETTLED_AT, **kwargs)
         trace.lock_test()
         return trace
 
@@ -246,6 +275,23 @@ class Loop:
         show("cpu_s", self.run.cpu_seconds, 3)
         simulated = sum(trace.time[-1] for trace in self.traces)
         show("cpu_s_per_ms", self.run.cpu_seconds / (simulated * 1e3), 3)
+
+
+def lock_holds(edges, ckv_edges, release):
+    """The lock test at each of the last SETTLED_EDGES CLK edges after release."""
+    edges = edges[edges > release]
+    span = 2 * WINDOW + SETTLED_EDGES
+    if len(edges) < span:
+        return False
+    for end in range(len(edges) - SETTLED_EDGES + 1, len(edges) + 1):
+        last = edges[:end]
+        now = WINDOW / (last[-1] - last[-1 - WINDOW])
+        before = WINDOW / (last[-1 - WINDOW] - last[-1 - 2 * WINDOW])
+        if abs(now - before) / now * 100 > LOCK_DRIFT_PCT:
+            return False
+    cycles = edges[-span:]
+    return all(np.count_nonzero((ckv_edges > a) & (ckv_edges <= b)) == EDGES_PER_CYCLE
+               for a, b in zip(cycles[:-1], cycles[1:]))
 
 
 class Trace:
@@ -426,7 +472,8 @@ def block_name(probe):
 def iref():
     run = Run("iref")
     loop = Loop(run)
-    traces = loop.many([(f"iref{na}", LOCK_STOP, {"iref": na * 1e-9}) for na in (90, 100, 110)])
+    traces = loop.many([(f"iref{na}", LOCK_STOP, {"iref": na * 1e-9, "settled": SETTLED_AT})
+                        for na in (90, 100, 110)])
     low, mid, high = (trace.lock_test() for trace in traces)
     show("f90_khz", low / 1e3)
     show("f100_khz", mid / 1e3)
@@ -445,7 +492,8 @@ def search(loop, temp=None):
     first = loop.locked("code38", temp=temp).frequency()
     predicted = predict(loop.ohms, first)
     codes = sorted({min(max(c, 0), CODES - 1) for c in (predicted - 1, predicted, predicted + 1)} - {DEFAULT_CODE})
-    traces = loop.many([(f"code{c}", LOCK_STOP, {"code": c, "temp": temp}) for c in codes])
+    traces = loop.many([(f"code{c}", LOCK_STOP, {"code": c, "temp": temp, "settled": SETTLED_AT})
+                        for c in codes])
     tried = {DEFAULT_CODE: first}
     tried.update({c: trace.lock_test() for c, trace in zip(codes, traces)})
     best = min(tried, key=lambda c: abs(tried[c] - TARGET_HZ))
@@ -479,7 +527,7 @@ def tc():
     run = Run("tc")
     loop = Loop(run)
     code = predict(loop.ohms, loop.locked("code38", temp=27.0).frequency())
-    traces = loop.many([(f"temp{k}", LOCK_STOP, {"code": code, "temp": temp})
+    traces = loop.many([(f"temp{k}", LOCK_STOP, {"code": code, "temp": temp, "settled": SETTLED_AT})
                         for k, temp in enumerate(TC_TEMPS)])
     freqs = [trace.lock_test() for trace in traces]
     for k, (temp, freq) in enumerate(zip(TC_TEMPS, freqs)):
@@ -493,7 +541,8 @@ def tc():
 def line():
     run = Run("line")
     loop = Loop(run)
-    low, high = loop.many([(f"vdd{k}", LOCK_STOP, {"vdd": v}) for k, v in enumerate((1.62, 1.98))])
+    low, high = loop.many([(f"vdd{k}", LOCK_STOP, {"vdd": v, "settled": SETTLED_AT})
+                           for k, v in enumerate((1.62, 1.98))])
     f_low, f_high = low.lock_test(), high.lock_test()
     show("f162_khz", f_low / 1e3)
     show("f198_khz", f_high / 1e3)
@@ -501,12 +550,21 @@ def line():
     loop.report()
 
 
-def under_square(loop, label, vdd=None):
-    """Lock, then start the supply square: the mean frequency of the 20 cycles before it and
-    of the 20 after it starts."""
-    t_square = LOCK_STOP
+def under_square(loop, label, vdd=None, centred=False):
+    """Lock, then start the supply square once settled: the mean frequency of the 20 cycles
+    before it and of the 20 after it starts."""
     # 20 cycles after the square at down to 60 kHz, the slowest code at ss_cold
-    trace = loop.simulate(label, t_square + 22 / 60e3, vdd=vdd, vsq=0.05, t_sq=t_square)
+    tail = 22 / 60e3
+
+    def square(now):
+        start = now + DISTURB_DELAY
+        commands = [f"alter @vsq[pulse] = [ 0 {V_SQUARE:g} {start:.9g} 1n 1n 499n 1u ]"]
+        if centred:
+            commands.append(f"alter @vcentre[pwl] = [ 0 0 {start:.9g} 0 {start + 1e-9:.9g} {-V_SQUARE / 2:g} ]")
+        return commands
+
+    trace = loop.simulate(label, LOCK_STOP + tail, vdd=vdd, settled=SETTLED_AT, then=square, tail=tail)
+    t_square = trace.halted + DISTURB_DELAY
     trace.lock_test(end=t_square)
     start = trace.edges[trace.edges <= t_square][-1]
     after = trace.edges[trace.edges >= start]
@@ -549,7 +607,7 @@ def ripple_centred():
     """The 50 mV square centred on 1.80 V at every corner, against the clean 1.80 V before it."""
     run = Run("ripple_centred")
     loop = Loop(run, edit=centre_square)
-    before, during = under_square(loop, "centred", vdd=V_CENTRE)
+    before, during = under_square(loop, "centred", vdd=V_CENTRE, centred=True)
     show("f_before_khz", before / 1e3)
     show("f_after_khz", during / 1e3)
     show("shift_pct", (during - before) / before * 100)
@@ -559,7 +617,7 @@ def ripple_centred():
 def startup():
     run = Run("startup")
     loop = Loop(run)
-    trace = loop.simulate("startup", T_STARTUP, start="ramp")
+    trace = loop.simulate("startup", T_STARTUP, start="ramp", settled=T_RAMP + T_POR + SETTLE_FIRST)
     final = trace.lock_test()
     when = lock_time(trace.edges[1:], trace.freqs, final, 0.01, hold=WINDOW)
     show("lock_ms", when * 1e3)
@@ -572,9 +630,16 @@ def startup():
 def step():
     run = Run("step")
     loop = Loop(run)
-    t_step = LOCK_STOP
     after = DEFAULT_CODE + 4
-    trace = loop.simulate("step", t_step + 40 / TARGET_HZ, code_after=after, t_step=t_step)
+    tail = 40 / TARGET_HZ
+
+    def code_step(now):
+        start = now + DISTURB_DELAY
+        return [f"alter @vstep[pwl] = [ 0 0 {start:.9g} 0 {start + 1e-9:.9g} 1 ]"]
+
+    trace = loop.simulate("step", LOCK_STOP + tail, code_after=after, settled=SETTLED_AT, then=code_step,
+                          tail=tail)
+    t_step = trace.t_step = trace.halted + DISTURB_DELAY
     before = trace.lock_test(end=t_step)
     final = trace.lock_test()
     later = trace.freqs[trace.edges[1:] > t_step]
@@ -640,7 +705,7 @@ def stall():
     expected = slew_seconds(volts, current, c_out, v_precharge) + STALL_SETTLE
     # The precharge stands in for the lock VCTL, which can lie a little higher.
     trace = loop.simulate("stall", expected + STALL_MARGIN + (2 * WINDOW + 2) / 60e3, start="stall",
-                          v_high=v_high)
+                          v_high=v_high, settled=expected - STALL_SETTLE)
     final = trace.lock_test()
     when = lock_time(trace.edges[1:], trace.freqs, final, 0.01, hold=WINDOW)
     v_lock = trace.at(trace.vctl, trace.checked)

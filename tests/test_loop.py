@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from eldtick.benches import Trace, r_at
+from eldtick.benches import Trace, lock_holds, r_at
 from eldtick.checks import check, listed
 
 VDD = 1.8
@@ -97,6 +97,31 @@ def test_figures_need_a_lock_test_first():
     trace = run(lambda t: np.full_like(t, 100e3))
     with pytest.raises(RuntimeError, match="without a lock test"):
         trace.show()
+
+
+def settled_stop(trace):
+    return lock_holds(trace.edges, trace.ckv_edges, trace.release)
+
+
+def test_settled_stop_on_a_steady_run():
+    assert settled_stop(run(lambda t: np.full_like(t, 100e3)))
+
+
+def test_settled_stop_waits_while_the_frequency_moves():
+    assert not settled_stop(run(settling(100e3, 90e3, 30), stop=0.2e-3))
+    assert settled_stop(run(settling(100e3, 90e3, 3), stop=0.4e-3))
+
+
+def test_settled_stop_needs_the_lock_test_at_five_edges_in_a_row():
+    # a frequency that turns at the end passes the lock test at its last edge only
+    turning = lambda t: 100e3 * (1 + 2e-3 * ((t - 0.25e-3) / 0.1e-3) ** 2)
+    trace = run(turning, stop=0.3e-3)
+    trace.lock_test()
+    assert not settled_stop(trace)
+
+
+def test_settled_stop_needs_four_ckv_edges_a_cycle():
+    assert not settled_stop(run(lambda t: np.full_like(t, 100e3), drop=0.35e-3))
 
 
 def test_r_at_scales_by_the_default_code_curve():
