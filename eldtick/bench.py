@@ -5,9 +5,13 @@ header, the netlist of the run, the project's levels above it, the kit cells the
 use, and the res_xhigh_po TC restore wherever the template has a line `*@xhigh`.
 """
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -15,6 +19,8 @@ import numpy as np
 
 from eldtick import netlist
 
+# Settled runs that another bench of the same build already ran, deck for deck
+RUNS = netlist.ROOT / "build" / "runs"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERRORS = re.compile(r"^(error|fatal)\b|simulation interrupted|timestep too small|"
                     r"could not find a valid modelname|no such vector|singular matrix", re.I)
@@ -39,6 +45,7 @@ class Run:
         self.netlist = self.netlist_path.read_text()
         self.cpu_seconds = 0.0
         self.count = 0
+        self.reused = set()
 
     def deck(self, template, params=None, restore=True, control=None, extra=None, edit=None, core=True):
         """Deck text from a template path, with .param overrides and the TC restore.
@@ -137,8 +144,55 @@ class Run:
                 values[match.group(1)] = value
         return values
 
+    def run_key(self, deck_text, *inputs):
+        """Digest of a deck with each included file's text in place of its path, the
+        inputs that drive the run, and the bench code that judges it. Comment lines,
+        which name the bench and corner, and the title are left out."""
+        digest = hashlib.sha256()
+
+        def add(text, follow):
+            for line in text.splitlines():
+                line = line.strip()
+                included = re.fullmatch(r"\.include\s+(\S+)", line, re.I)
+                if included and follow:
+                    add(Path(self.folder, included.group(1)).read_text(), False)
+                elif line and not line.startswith("*"):
+                    digest.update(line.encode() + b"\n")
+
+        # the run's own files, one level down; the kit's files they include are fixed
+        add("\n".join(deck_text.splitlines()[1:]), True)
+        for source in sorted(Path(__file__).parent.glob("*.py")):
+            digest.update(source.read_bytes())
+        digest.update(repr(inputs).encode())
+        return digest.hexdigest()[:32]
+
     def simulate_settled(self, deck_text, label, tran, t_stop, checks, probes, settled, vectors,
                          then=None, tail=0.0):
+        """simulate_once, or the same deck's data where another bench of this build has
+        already run it; runs with `then` always run."""
+        if then is not None:
+            return self.simulate_once(deck_text, label, tran, t_stop, checks, probes, settled, vectors,
+                                      then, tail)
+        key = self.run_key(deck_text, tran, t_stop, list(checks), probes, vectors)
+        RUNS.mkdir(parents=True, exist_ok=True)
+        with open(RUNS / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            record = RUNS / f"{key}.json"
+            if record.exists():
+                earlier = json.loads(record.read_text())
+                shutil.copyfile(RUNS / f"{key}.data", self.folder / f"{label}.data")
+                (self.folder / f"{self.name}_{label}.sp").write_text(deck_text)
+                (self.folder / f"{self.name}_{label}.log").write_text(
+                    f"not run: the same deck ran as {earlier['deck']}\n")
+                self.reused.add(label)
+                return earlier["halted"]
+            halted = self.simulate_once(deck_text, label, tran, t_stop, checks, probes, settled, vectors)
+            shutil.copyfile(self.folder / f"{label}.data", RUNS / f"{key}.data")
+            record.write_text(json.dumps({"halted": halted, "deck": str(self.folder / f"{self.name}_{label}.sp")}))
+            return halted
+
+    def simulate_once(self, deck_text, label, tran, t_stop, checks, probes, settled, vectors,
+                      then=None, tail=0.0):
         """A transient in ngspice's pipe mode that ends once it has settled.
 
         The deck's .control section sets the run up and has no analysis. The run halts at

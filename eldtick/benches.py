@@ -220,7 +220,7 @@ class Loop:
         else:
             raise ValueError(f"unknown start {start}")
         control = ["set num_threads=1"]
-        if temp is not None:
+        if temp is not None and temp != self.run.temp:
             control.append(f"option temp = {temp:g}")
         vectors = VECTORS + self.probes
         control.append(f"save {' '.join(vectors)}")
@@ -273,8 +273,10 @@ class Loop:
             trace.show()
         show("vref_error_pct", max(abs(trace.vref_error_pct(trace.checked)) for trace in self.traces))
         show("cpu_s", self.run.cpu_seconds, 3)
-        simulated = sum(trace.time[-1] for trace in self.traces)
-        show("cpu_s_per_ms", self.run.cpu_seconds / (simulated * 1e3), 3)
+        show("runs_reused", len(self.run.reused))
+        simulated = sum(trace.time[-1] for trace in self.traces if trace.label not in self.run.reused)
+        if simulated > 0:
+            show("cpu_s_per_ms", self.run.cpu_seconds / (simulated * 1e3), 3)
 
 
 def lock_holds(edges, ckv_edges, release):
@@ -472,7 +474,9 @@ def block_name(probe):
 def iref():
     run = Run("iref")
     loop = Loop(run)
-    traces = loop.many([(f"iref{na}", LOCK_STOP, {"iref": na * 1e-9, "settled": SETTLED_AT})
+    # the template's own 100 nA at the middle, so the run is the same deck as other benches' code-38 lock
+    traces = loop.many([(f"iref{na}", LOCK_STOP, {**({"iref": na * 1e-9} if na != 100 else {}),
+                                                   "settled": SETTLED_AT})
                         for na in (90, 100, 110)])
     low, mid, high = (trace.lock_test() for trace in traces)
     show("f90_khz", low / 1e3)

@@ -35,3 +35,25 @@ start their square or code step at that halt instead of at 0.70 ms, by `alter` o
 square's pulse and on a new `vstep` source that switches the TRIM pins' code, and the
 stall and start-up runs end settled as well. The lock bench, with its runaway stop, runs
 its fixed window as before.
+
+The `.ci/run` of commit db7f118 on a clean clone, with an empty HOME and gdstk
+uninstalled beforehand, ended with exit 0 and SIGNOFF PASS for both configurations in
+84 minutes and 575 CPU-minutes (118 and 798 for commit 1af0c8b). The rows of
+`signoff run signoff/eldtick.toml` took 4375 s (6382), and the planted faults 640 s.
+Against the run of 1af0c8b, the frequencies that each row compares moved by at most
+0.005 % (step_overshoot at tt, for one, went from 0.722 to 0.743 % of the step), but
+for supply_square, whose square now starts at another time: 0.0126, 0.0915 and 0.0161 %
+at tt, ss_cold and ff_hot against 0.0154, 0.0571 and 0.0385 %. That figure's
+dependence on the square's start has not been traced.
+
+## Runs that benches share
+
+The code-38 lock from reset at the corner's own temperature is the same deck in iref,
+trim, tc and model, and tc's lock at 27 °C at the predicted code is trim's at the same
+code. A settled run now keeps its data in build/runs under a digest of its deck, the
+text of the files it includes but for comments, its stop and checks, and the bench
+code; a bench whose deck has the same digest takes that data instead of running it
+again (`Run.simulate_settled`, flock on the digest, so the second bench waits for the
+first). A run that changes anything, a planted fault's netlist among them, has another
+digest. The benches print `runs_reused`, and `cpu_s_per_ms` counts their own runs only.
+Runs with a square or code step after settling are never shared.
