@@ -321,9 +321,11 @@ def plot_startup(path, folder, figures, vdd):
 
 def plot_step(path, folder, figures, vdd):
     time, vectors, ends, freqs = clock_trace(folder, "step", vdd)
-    t_step = deck_params(folder / "step_step.sp").get("t_step")
-    if t_step is None:
-        raise ValueError(f"{folder / 'step_step.sp'}: no t_step")
+    # The bench steps the code where the run has settled, by an alter that its log keeps.
+    sent = re.findall(r"alter @vstep\[pwl\] = \[ 0 0 (\S+) ", (folder / "step_step.log").read_text(errors="replace"))
+    if len(set(sent)) != 1:
+        raise ValueError(f"{folder / 'step_step.log'}: no single code step sent")
+    t_step = spice_number(sent[0])
     shown = ends > t_step - 100e-6
     fig, axes = figure()
     axes.plot((ends[shown] - t_step) * 1e6, freqs[shown] / 1e3, ".-", color="tab:blue", markersize=3,

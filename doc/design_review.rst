@@ -423,3 +423,25 @@ This case came from our own runs after the reviews.
      - trim misses its limits
      - an always-on switch copy ending each section
      - ``trim_step``, ``trim_span``
+
+CI time
+-------
+
+This case came from the project's CI after the reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - –
+     - Every loop run from reset simulated a fixed 0.70 ms, though settled by 0.25 to
+       0.53 ms, so CI passed its 7200 s.
+     - a change can't land
+     - runs end once settled; benches share identical runs
+       (doc/notes/ci-settled-stop.md)
+     - ``.ci/run`` of commit 32a904f

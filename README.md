@@ -31,7 +31,7 @@ charge, one of share and one of discharge. CLK is its lower bit, low in reset. W
 RST_N is low the OTA is cut off its output capacitor, and VCTL is precharged by a
 replica of the VCO's control path that takes the IC branch, so every release starts
 near the lock voltage: at code 38 on the extraction, 8 mV above it at tt, 38 mV below
-at ss_cold and 6 mV below at ff_hot (`stall` in the `.ci/run` of commit 1af0c8b).
+at ss_cold and 6 mV below at ff_hot (`stall` in the `.ci/run` of commit 32a904f).
 
 ## Pins
 
@@ -48,7 +48,7 @@ at ss_cold and 6 mV below at ff_hot (`stall` in the `.ci/run` of commit 1af0c8b)
 
 Every row is judged on the extracted core: the layout key of signoff/eldtick.toml hands
 each bench the flat netlist that signoff extracts from the drawn core. The extracted
-column is the `signoff run` in the `.ci/run` of commit 755d4d3 on a clean clone, which
+column is the `signoff run` in the `.ci/run` of commit 32a904f on a clean clone, which
 ended in SIGNOFF PASS for both configurations (the stretch row power_budget is reported
 as missed and listed in signoff/pending). The logic and flow rows use no netlist of the
 core beyond its pins, and their figures are from the same run. The schematic column is
@@ -64,29 +64,29 @@ the pin current times R(code).
 | Row | Limit | Corner | Schematic | Extracted | State |
 |---|---|---|---|---|---|
 | lock_typical (kHz, code 38) | 95 to 105 | tt | 101.27 | 100.04 | met |
-| trimmed_frequency (%, 27 °C, 1.8 V) | ≤ 1 | tt | 0.378 (code 36) | 0.040 (code 38) | met |
-| | | ss_cold | 0.441 (code 60) | 0.211 (code 61) | met |
+| trimmed_frequency (%, 27 °C, 1.8 V) | ≤ 1 | tt | 0.378 (code 36) | 0.039 (code 38) | met |
+| | | ss_cold | 0.441 (code 60) | 0.212 (code 61) | met |
 | | | ff_hot | 0.132 (code 1) | 0.097 (code 4) | met |
-| iref_rejection (%) | ≤ 0.5 | tt | 0.024 | 0.033 | met |
-| | | ss_cold | 0.025 | 0.029 | met |
-| | | ff_hot | 0.033 | 0.044 | met |
-| line_sensitivity (%/V) | ≤ 1 | tt | 0.079 | 0.012 | met |
-| | | ss_cold | 0.117 | 0.020 | met |
-| | | ff_hot | 0.051 | 0.037 | met |
-| tc_box (ppm/°C, trimmed code) | ≤ 150 | tt | 41.4 | 40.8 | met |
+| iref_rejection (%) | ≤ 0.5 | tt | 0.024 | 0.031 | met |
+| | | ss_cold | 0.025 | 0.033 | met |
+| | | ff_hot | 0.033 | 0.046 | met |
+| line_sensitivity (%/V) | ≤ 1 | tt | 0.079 | 0.015 | met |
+| | | ss_cold | 0.117 | 0.025 | met |
+| | | ff_hot | 0.051 | 0.032 | met |
+| tc_box (ppm/°C, trimmed code) | ≤ 150 | tt | 41.4 | 40.5 | met |
 | | | ss_cold | 61.8 | 58.5 | met |
-| | | ff_hot | 61.3 | 63.2 | met |
-| tc_box_stretch (ppm/°C) | ≤ 60 | tt | 41.4 | 40.8 | stretch, met |
-| supply_square (%) | ≤ 0.2 | tt | 0.043 | 0.015 | met |
-| | | ss_cold | 0.036 | 0.057 | met |
-| | | ff_hot | 0.023 | 0.039 | met |
+| | | ff_hot | 61.3 | 63.1 | met |
+| tc_box_stretch (ppm/°C) | ≤ 60 | tt | 41.4 | 40.5 | stretch, met |
+| supply_square (%) | ≤ 0.2 | tt | 0.043 | 0.013 | met |
+| | | ss_cold | 0.036 | 0.091 | met |
+| | | ff_hot | 0.023 | 0.016 | met |
 | startup (ms from the ramp) | ≤ 2 | tt | 0.414 | 0.706 | met |
 | | | ss_cold | 0.605 | 0.839 | met |
 | | | ff_hot | 0.419 | 0.622 | met |
 | power (µW) | ≤ 1.5 | tt | 0.728 | 0.784 | met |
 | power_budget (µW) | ≤ 0.76 | tt | 0.728 | 0.784 | stretch, missed (pending) |
-| step_overshoot (%) | ≤ 20 | tt | 0.091 | 0.722 | met |
-| | | ss_cold | 0.162 | 2.01 | met |
+| step_overshoot (%) | ≤ 20 | tt | 0.091 | 0.743 | met |
+| | | ss_cold | 0.162 | 2.04 | met |
 | | | ff_hot | 0.313 | 4.24 | met |
 | untrimmed_sigma (σ/mean, 30 draws, code 38) | ≤ 0.02 | tt | – | 0.0052 | met |
 | phase_margin (°, model) | ≥ 45 | tt | – | 78.6 | met |
@@ -94,7 +94,7 @@ the pin current times R(code).
 | | | ff_hot | – | 77.5 | met |
 | model_agreement (%, code 38) | ≤ 0.3 | tt | – | 0.011 | met |
 | | | ss_cold | – | 0.032 | met |
-| | | ff_hot | – | 0.009 | met |
+| | | ff_hot | – | 0.008 | met |
 | logic_bench (failures) | 0 | none | – | 0 | met |
 | logic_reset (unknown outputs) | 0 | none | – | 0 | met |
 | flow_slack (ns, slow and fast, 5 % derate) | ≥ 0 | its own | – | 0.2345 (hold, fast) | met |
@@ -116,7 +116,7 @@ Moves of more than 0.2 % of F or 10 ppm/°C, and their causes:
   are about 2.9 %; the other 0.3 % has not been traced to a net.
 - trimmed_frequency at tt and ss_cold, 0.34 and 0.23 % of F. The residue is where the
   lock falls on the code grid, whose steps are 0.64 to 1.06 % of the local value; the
-  extracted tt lock at code 38 lands 0.040 % from 100 kHz.
+  extracted tt lock at code 38 lands 0.039 % from 100 kHz.
 
 The other moves stay within 0.2 % of F (line moves at most 0.035 % over the 0.36 V
 range) and 3.3 ppm/°C. Start-up and overshoot are not frequency figures; both grew with
@@ -155,8 +155,7 @@ device group (doc/notes/power-extracted-wiring.md).
 | VCO monotonicity faults | 0 | 0 | 0 | `vco` |
 | VCO top at VCTL = VDD − 0.3 V, extracted (kHz), against 400 kHz | 2330, 5.82 | 698, 1.75 | 4312, 10.8 | `vco_top` |
 
-These are from `make blocks` in the `.ci/run` of commit 1af0c8b; the same benches in
-that of 755d4d3 gave the same figures wherever they finished. The stall start takes V_H to
+These are from `make blocks` in the `.ci/run` of commit 32a904f. The stall start takes V_H to
 VDD − 0.5 V and VCTL to VSS with RST_N high, and its bound integrates C_OUT/I over the
 OTA's output current measured along the way from VSS to the lock VCTL. The block
 benches run on the block files, with no wiring:
@@ -183,23 +182,17 @@ at most 8 aC of IC goes to VSS, under 2 parts in 10⁵ of the window's charge.
 Whole-loop runs simulate the synthesised sequencer gate for gate in XSPICE, with delays
 from the hd Liberty nearest the corner (`eldtick/sequencer.py`), because the kit's flops
 lose their state when ngspice steps long (doc/notes/seq-gear-trtol.md). On the
-extraction a run costs 400 to 750 CPU-seconds per simulated ms, depending on the load
-of the machine (`cpu_s_per_ms`); about 110 timepoints fall at each CKV edge
-(doc/notes/ci-loop-bench-time.md). The `.ci/run` of commit 988b7df on a clean clone,
-with an empty HOME and gdstk uninstalled beforehand and nothing else running, took
-68.3 minutes on 8 cores (469 CPU-minutes): the rows of `signoff run` took 62 minutes,
-with the model, loop and spread benches, the sequencer bench and the flow among them,
-and the three planted faults were then caught in 348 s. The `.ci/run` of commit 755d4d3,
-the same set-up after the trim switches got their series copies, took 122 minutes
-(784 CPU-minutes). Its loop benches cost 685 to 1510 CPU-seconds per simulated ms under
-the load of `make check`, and the stall runs at tt and ff_hot were stopped at the
-bench's 60 minutes, so `make blocks` failed while both `signoff run` configurations
-passed; the stall bench now has 90. Side by side on an idle machine, the tt lock costs
-471 CPU-seconds per simulated ms with the series copies and 438 without them, so most
-of that run's cost came from the machine's load. The `.ci/run` of commit 1af0c8b, in the
-same set-up with the stall bench at 90 minutes, ended with exit 0 and SIGNOFF PASS for
-both configurations in 118 minutes (798 CPU-minutes), with every row's figure equal to
-that of 755d4d3.
+extraction a loop run costs 440 to 550 CPU-seconds per simulated ms with the machine
+otherwise idle (scratch runs) and 520 to 1800 under the load of `make check`
+(`cpu_s_per_ms` in the run below); about 110 timepoints fall at each
+CKV edge (doc/notes/ci-loop-bench-time.md). The project's CI stopped the submission of
+commit 612d9e5 at its 7200 s, when every run from reset still simulated a fixed 0.70 ms;
+the `.ci/run` of commit 1af0c8b here had taken 118 minutes and 798 CPU-minutes. Runs now
+end once settled and share identical decks (doc/notes/ci-settled-stop.md). The `.ci/run`
+of commit 32a904f on a clean clone, with an empty HOME and gdstk uninstalled beforehand
+and nothing else running, ended with exit 0 and SIGNOFF PASS for both configurations in
+83 minutes on 8 cores (559 CPU-minutes): the rows of `signoff run` took 4248 s, the
+three planted faults 702 s after them, and `make blocks` ended within the rows.
 
 ### Model
 
@@ -236,12 +229,12 @@ on the way are in doc/notes/model-block-parameters.md.
 | G_m (nS), V_os (mV), C_OUT (pF) | 76.2, 0.019, 10.27 | 69.9, 0.204, 11.53 | 78.7, −0.148, 9.09 |
 | model lock, code 38 (kHz) | 100.03 | 80.069 | 127.66 |
 | transistor lock, code 38 (kHz) | 100.04 | 80.095 | 127.65 |
-| model_agreement (%) | 0.011 | 0.032 | 0.009 |
+| model_agreement (%) | 0.011 | 0.032 | 0.008 |
 | K_F at lock (/V), g | 7.24, 0.215 | 8.04, 0.263 | 9.35, 0.231 |
 | phase_margin (°) | 78.6 | 76.4 | 77.5 |
 
 These are the `model` and `loop` benches at the three corners in the `signoff run` of
-the `.ci/run` of commit 755d4d3; the transistor lock runs from
+the `.ci/run` of commit 32a904f; the transistor lock runs from
 reset at code 38 and passes the lock test. The fault tests/faults/cout_tenth.patch draws
 C_OUT as one unit of a tenth of its area, and the `loop` bench then reads C_OUT =
 1.06 pF, g = 2.08 and a phase margin of 28.7° at tt (`signoff sim` of `loop` on a
@@ -374,7 +367,7 @@ once. C_SW and C_H sit in the row above.
 | Figure | Value | Run |
 |---|---|---|
 | size (µm) | 300.8 × 635.1 | `make gds` |
-| core_lock_typical, tt (kHz) | 100.04 (95 to 105) | `signoff run signoff/core.toml` in the `.ci/run` of commit 755d4d3 |
+| core_lock_typical, tt (kHz) | 100.04 (95 to 105) | `signoff run signoff/core.toml` in the `.ci/run` of commit 32a904f |
 | core.area_um2 | 191,021 | same |
 | core.wiring_fF | 5,484 | same |
 | devices placed | 311, of which 30 dummies | `make gds` |
@@ -382,7 +375,7 @@ once. C_SW and C_H sit in the row above.
 | on V_H, V_REF, VCTL (fF) | 60.5, 67.6, 145.2 | `signoff extract` |
 | on the ring nodes a1, a2, a3 (fF) | 3.83, 2.38, 2.04 (14.3, 11.1, 13.9 before the group) | `signoff extract` |
 | on CKV, the csw driver nets, PH_CHG, PH_SHR, PH_DIS (fF) | 2.91, 27.9 in all (113 before the group), 5.4, 4.6, 3.7 | `signoff extract` |
-| VCO top at VCTL = VDD − 0.3 V, tt, ss_cold, ff_hot (kHz) | 2330, 698, 4312 | `vco_top` on the extraction, `make blocks` in the `.ci/run` of commit 755d4d3 |
+| VCO top at VCTL = VDD − 0.3 V, tt, ss_cold, ff_hot (kHz) | 2330, 698, 4312 | `vco_top` on the extraction, `make blocks` in the `.ci/run` of commit 32a904f |
 | the same against the 400 kHz of a 100 kHz lock | 5.82, 1.75, 10.8 | `vco_top` |
 | VCO top at sf, fs (kHz) | 510 (1.28 times), 3756 (9.39 times) | `vco_top` through `signoff sim` on crossings/eldtick.toml, commit e067678 |
 

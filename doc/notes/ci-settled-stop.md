@@ -57,3 +57,9 @@ again (`Run.simulate_settled`, flock on the digest, so the second bench waits fo
 first). A run that changes anything, a planted fault's netlist among them, has another
 digest. The benches print `runs_reused`, and `cpu_s_per_ms` counts their own runs only.
 Runs with a square or code step after settling are never shared.
+
+The `.ci/run` of commit 32a904f, set up the same way, ended with exit 0 and SIGNOFF PASS
+for both configurations in 83 minutes and 559 CPU-minutes, with every row's figure equal
+to that of db7f118; the rows took 4248 s and the faults 702 s. At tt the iref, tc and
+model benches took the code-38 lock from another bench's run; trim at ss_cold and ff_hot
+runs at 27 °C and 1.8 V and tc at the corner's supply, so there they share nothing.
