@@ -416,13 +416,15 @@ pins V_REF at the start, and restores res_xhigh_po's temperature coefficient on 
 instance it finds there (`eldtick/netlist.py`), since ngspice drops it. A run that fails
 the lock test, or whose V_REF is more than 1 % off, makes its bench exit non-zero. A
 run from reset, from the ramp in `startup` or from the stall state ends once settled:
-ngspice runs in its pipe mode, halts every 25 µs from 0.2 ms after release, and the run
-ends at the first halt where the lock test holds at each of the last five CLK edges, or
-at its full window (doc/notes/ci-settled-stop.md). `ripple` and `step` start their square
-or code step at that halt. The lock test still decides each figure at the run's end.
-A settled run whose deck, included files and stop match one that another bench of the
-same build has run takes that run's data from build/runs (`runs_reused`). The
-lock bench alone runs its full window, and alone ends a run whose VCTL leaves the precharge by 0.12 V either way after
+ngspice runs in its pipe mode, halts every 25 µs from 0.2 ms after release (in `stall`,
+from the estimated slew's end), and the run ends at the first halt where the lock test
+holds at each of the last five CLK edges, or at its full window
+(doc/notes/ci-settled-stop.md). `ripple`, `ripple_centred` and `step` start their square
+or code step at that halt. The lock test still decides each figure at the run's end. A
+settled run whose deck, included files and stop match one that another bench of the
+same build has run takes that run's data from build/runs (`runs_reused`). The lock and
+reset benches run their full windows, and the lock bench alone ends a run whose VCTL
+leaves the precharge by 0.12 V either way after
 release and gives that runaway its figure, the mean frequency of its last whole CLK
 cycles, so that a broken loop fails lock_typical (on the extraction the planted OTA
 swap reaches the upper stop at 0.898 ms at tt and gives 244.5 kHz,
