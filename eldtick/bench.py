@@ -15,9 +15,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
 from eldtick import netlist
+from eldtick.measure import read_wrdata
 
 # Settled runs that another bench of the same build already ran, deck for deck
 RUNS = netlist.ROOT / "build" / "runs"
@@ -125,9 +124,7 @@ class Run:
             child.returncode = os.waitstatus_to_exitcode(status)
         self.cpu_seconds += usage.ru_utime + usage.ru_stime
         log = log_path.read_text(errors="replace")
-        bad = [line for line in log.splitlines() if ERRORS.search(line.strip())]
-        if stops and re.search(r"condition met: stop", log):
-            bad = [line for line in bad if not re.fullmatch(r"(tran )?simulation interrupted", line.strip())]
+        bad = bad_lines(log.splitlines(), stops)
         if child.returncode != 0 or bad:
             detail = bad[0] if bad else f"exit {child.returncode}"
             raise RuntimeError(f"ngspice failed on {path.name}: {detail}")
@@ -209,6 +206,7 @@ class Run:
         path.write_text(deck_text)
         log_path = self.folder / f"{stem}.log"
         partial = self.folder / f"{stem}_partial.data"
+        partial.unlink(missing_ok=True)
         with open(log_path, "w") as log_file:
             child = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, text=True,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -231,16 +229,14 @@ class Run:
                     lines.append(line.strip())
 
             def failed(lines):
-                bad = [line for line in lines if ERRORS.search(line)]
-                if any("condition met: stop" in line for line in lines):
-                    bad = [line for line in bad
-                           if not re.fullmatch(r"(tran )?simulation interrupted", line)]
-                return bad
+                return bad_lines(lines, stops=True)
 
             def halt_time():
-                send(f"wrdata {partial.name} {' '.join(probes)}")
-                table = np.loadtxt(partial, ndmin=2)
-                return table[:, 0], {name: table[:, 1 + 2 * k] for k, name in enumerate(probes)}
+                bad = failed(send(f"wrdata {partial.name} {' '.join(probes)}"))
+                if bad:
+                    raise RuntimeError(f"ngspice failed on {path.name}: {bad[0]}")
+                time, values = read_wrdata(partial)
+                return time, {name: values[1 + 2 * k] for k, name in enumerate(probes)}
 
             ended = False
             try:
@@ -292,6 +288,14 @@ class Run:
 
     def data(self, name):
         return self.folder / name
+
+
+def bad_lines(lines, stops=False):
+    """ngspice's error lines; with `stops`, a transient halted by a `stop when` is none."""
+    bad = [line.strip() for line in lines if ERRORS.search(line.strip())]
+    if stops and any("condition met: stop" in line for line in lines):
+        bad = [line for line in bad if not re.fullmatch(r"(tran )?simulation interrupted", line)]
+    return bad
 
 
 def _outside_subckts(text):

@@ -279,21 +279,27 @@ class Loop:
             show("cpu_s_per_ms", self.run.cpu_seconds / (simulated * 1e3), 3)
 
 
+def lock_window(edges, ckv_edges):
+    """At the last CLK edge: the mean frequency of the last five cycles, its drift (%)
+    against the five before, and the CKV edges in each of those ten cycles."""
+    now = WINDOW / (edges[-1] - edges[-1 - WINDOW])
+    before = WINDOW / (edges[-1 - WINDOW] - edges[-1 - 2 * WINDOW])
+    cycles = edges[-1 - 2 * WINDOW:]
+    counts = [int(np.count_nonzero((ckv_edges > a) & (ckv_edges <= b))) for a, b in zip(cycles[:-1], cycles[1:])]
+    return now, (now - before) / now * 100, counts
+
+
+def window_locked(drift, counts):
+    return abs(drift) <= LOCK_DRIFT_PCT and all(count == EDGES_PER_CYCLE for count in counts)
+
+
 def lock_holds(edges, ckv_edges, release):
     """The lock test at each of the last SETTLED_EDGES CLK edges after release."""
     edges = edges[edges > release]
-    span = 2 * WINDOW + SETTLED_EDGES
-    if len(edges) < span:
+    if len(edges) < 2 * WINDOW + SETTLED_EDGES:
         return False
-    for end in range(len(edges) - SETTLED_EDGES + 1, len(edges) + 1):
-        last = edges[:end]
-        now = WINDOW / (last[-1] - last[-1 - WINDOW])
-        before = WINDOW / (last[-1 - WINDOW] - last[-1 - 2 * WINDOW])
-        if abs(now - before) / now * 100 > LOCK_DRIFT_PCT:
-            return False
-    cycles = edges[-span:]
-    return all(np.count_nonzero((ckv_edges > a) & (ckv_edges <= b)) == EDGES_PER_CYCLE
-               for a, b in zip(cycles[:-1], cycles[1:]))
+    return all(window_locked(*lock_window(edges[:end], ckv_edges)[1:])
+               for end in range(len(edges) - SETTLED_EDGES + 1, len(edges) + 1))
 
 
 class Trace:
@@ -341,10 +347,8 @@ class Trace:
         edges = edges[edges > self.release]
         if len(edges) < 2 * WINDOW + 1:
             raise RuntimeError(f"{self.label}: not locked, {max(len(edges) - 1, 0)} CLK cycles after release")
-        counts = self.ckv_counts(edges[-1 - 2 * WINDOW], edges[-1])
-        drift = self.drift_pct(end=edges[-1])
-        last = self.frequency(end=edges[-1])
-        if abs(drift) > LOCK_DRIFT_PCT or any(count != EDGES_PER_CYCLE for count in counts):
+        last, drift, counts = lock_window(edges, self.ckv_edges)
+        if not window_locked(drift, counts):
             raise RuntimeError(f"{self.label}: not locked, last {last / 1e3:.4f} kHz, drift "
                                f"{drift:.4f} %, CKV edges per CLK cycle {counts}")
         error = self.vref_error_pct(edges[-1])
